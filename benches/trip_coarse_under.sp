@@ -1,0 +1,5 @@
+trip train, coarse range, undershoot
+.include lib/stim_trip_coarse_under.sp
+.include lib/chip.sp
+.include lib/events.sp
+.end

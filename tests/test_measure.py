@@ -1,0 +1,245 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import stimuli  # noqa: E402
+
+VDD = 3.3
+VRAIL = 3.3
+
+
+def synthetic_wave(bench, trips_over, trips_under, latch_delay=5e-9, step=0.1e-9):
+    """A wave that behaves as an ideal converter: the rail rings as the table says, and a bit rises
+    latch_delay after the first peak of any event whose excursion reaches its trip."""
+    time = np.arange(0, bench.stop, step)
+    rail = np.full_like(time, VRAIL)
+    outputs = {name: np.zeros_like(time) for name in measure.OVER + measure.UNDER}
+    omega = 2 * math.pi * stimuli.RING_HZ
+    peak_delay = math.atan(omega * stimuli.RING_DECAY) / omega
+    for index, slot in enumerate(bench.slots):
+        if slot.kind != "ring":
+            continue
+        start = bench.start(index)
+        local = time - start
+        inside = (local >= 0) & (local < stimuli.PERIOD)
+        amplitude = slot.excursion / stimuli.PEAK_FACTOR
+        rail[inside] += amplitude * np.sin(omega * local[inside]) * np.exp(-local[inside] / stimuli.RING_DECAY)
+        polarity = 1 if slot.excursion > 0 else -1
+        names = measure.OVER if polarity > 0 else measure.UNDER
+        trips = trips_over if polarity > 0 else trips_under
+        for name, trip in zip(names, trips):
+            if abs(slot.excursion) >= trip:
+                high = (local >= peak_delay + latch_delay) & (local < stimuli.CLEAR_AT)
+                outputs[name][high] = VDD
+    wave = {"time": time, "v(rail)": rail, "v(vdda)": np.full_like(time, VDD)}
+    wave.update(outputs)
+    return wave
+
+
+def test_peak_factor_is_the_first_peak_of_the_ring():
+    t = np.linspace(0, 50e-9, 200001)
+    ring = np.sin(2 * math.pi * 20e6 * t) * np.exp(-t / 50e-9)
+    assert stimuli.PEAK_FACTOR == pytest.approx(ring.max(), rel=1e-6)
+    assert stimuli.PEAK_FACTOR == pytest.approx(0.789, abs=1e-3)
+
+
+def test_first_peak_reads_magnitude_and_sign():
+    t = np.arange(0, 100e-9, 0.05e-9)
+    v = 1.8 + 0.4 * np.sin(2 * math.pi * 20e6 * t) * np.exp(-t / 50e-9)
+    up, when = measure.first_peak(t, v, 0.0, 1)
+    assert up == pytest.approx(0.4 * stimuli.PEAK_FACTOR, rel=1e-3)
+    assert when == pytest.approx(11.24e-9, abs=0.1e-9)
+    down, _ = measure.first_peak(t, v, 0.0, -1)
+    assert down < 0.01
+
+
+def test_trip_train_finds_each_trip_to_one_step():
+    bench = stimuli.bench("trip_fine_over")
+    trips = [0.26, 0.52, 0.71, 1.05]
+    wave = synthetic_wave(bench, trips, [9, 9, 9, 9])
+    figures = measure.measure_trip(bench, wave)
+    for bit, trip in enumerate(trips, start=1):
+        assert trip <= figures[f"bit{bit}_v"] < trip * stimuli.STEP * 1.01
+
+
+def test_trip_train_reports_set_by_first_event_and_never_set():
+    bench = stimuli.bench("trip_fine_under")
+    wave = synthetic_wave(bench, [9] * 4, [0.01, 0.52, 0.71, 50.0])
+    figures = measure.measure_trip(bench, wave)
+    assert figures["bit1_v"] == 0.0
+    assert figures["bit4_v"] == measure.NEVER_SET
+
+
+def test_trip_train_starts_below_and_ends_above_each_window():
+    bench = stimuli.bench("trip_coarse_over")
+    values = [s.excursion for s in bench.slots]
+    assert values[0] < 0.375 and values[-1] > 2.4
+    assert all(b / a == pytest.approx(stimuli.STEP) or b / a > stimuli.STEP for a, b in zip(values, values[1:]))
+    assert any(0.625 < v < 0.8 for v in values)
+
+
+def test_trip_points_rejects_unequal_inputs():
+    with pytest.raises(measure.MeasureError):
+        measure.trip_points([0.2, 0.3], [(0, 0, 0, 0)])
+    with pytest.raises(measure.MeasureError):
+        measure.trip_points([], [])
+
+
+def test_latency_takes_the_latest_in_either_order():
+    bench = stimuli.bench("latency")
+    wave = synthetic_wave(bench, [0.25, 0.5, 0.75, 1.0], [0.25, 0.5, 0.75, 1.0], latch_delay=7e-9)
+    assert measure.measure_latency(bench, wave)["latest_ns"] == pytest.approx(7.0, abs=0.2)
+    late_first = synthetic_wave(bench, [0.25, 0.5, 0.75, 1.0], [0.25, 0.5, 0.75, 1.0], latch_delay=3e-9)
+    for name in ("v(over0)",):
+        slot = next(i for i, s in enumerate(bench.slots) if s.kind == "ring")
+        start = bench.start(slot)
+        local = late_first["time"] - start
+        late_first[name][(local >= 0) & (local < 20e-9)] = 0.0
+    assert measure.measure_latency(bench, late_first)["latest_ns"] == pytest.approx(20 - 11.24, abs=0.3)
+    late_last = synthetic_wave(bench, [0.25, 0.5, 0.75, 1.0], [0.25, 0.5, 0.75, 1.0], latch_delay=3e-9)
+    last = [i for i, s in enumerate(bench.slots) if s.kind == "ring"][-1]
+    local = late_last["time"] - bench.start(last)
+    late_last["v(under3)"][(local >= 0) & (local < 25e-9)] = 0.0
+    assert measure.measure_latency(bench, late_last)["latest_ns"] == pytest.approx(25 - 11.24, abs=0.3)
+
+
+def test_latency_of_a_bit_that_never_sets_fails():
+    bench = stimuli.bench("latency")
+    wave = synthetic_wave(bench, [0.25, 0.5, 0.75, 9.0], [0.25, 0.5, 0.75, 1.0])
+    assert measure.measure_latency(bench, wave)["latest_ns"] == measure.NO_LATCH_NS
+
+
+def test_bubble_counts_only_broken_codes():
+    bench = stimuli.bench("bubble")
+    wave = synthetic_wave(bench, [0.25, 0.5, 0.75, 1.0], [0.25, 0.5, 0.75, 1.0])
+    assert measure.measure_bubble(bench, wave)["count"] == 0
+    broken = synthetic_wave(bench, [0.25, 2.0, 0.75, 9.0], [0.25, 0.5, 0.75, 1.0])
+    assert measure.measure_bubble(bench, broken)["count"] > 0
+
+
+def test_thermometer():
+    assert measure.is_thermometer((1, 1, 0, 0))
+    assert measure.is_thermometer((0, 0, 0, 0))
+    assert not measure.is_thermometer((1, 0, 1, 0))
+    assert not measure.is_thermometer((0, 1, 0, 0))
+
+
+def test_expected_bits_guard():
+    assert measure.expected_bits(0.33, stimuli.FINE_TRIPS) == [1, 0, 0, 0]
+    assert measure.expected_bits(0.30, stimuli.FINE_TRIPS) == [None, 0, 0, 0]
+    assert measure.expected_bits(2.8, stimuli.COARSE_TRIPS) == [1, 1, 1, 1]
+
+
+def test_function_counts_wrong_bits_in_both_orders():
+    slots = [stimuli.Slot(excursion=1.4, kind="ring"), stimuli.Slot(excursion=-0.17, kind="ring")]
+    # the second lobe acts as 1.05 V, so under bits 1 to 3 set and bit 4 is not judged
+    right = [{1: (1, 1, 1, 1), -1: (1, 1, 1, 0)}, {1: (0, 0, 0, 0), -1: (0, 0, 0, 0)}]
+    ratios = [0.75, 0.75]
+    assert measure.function_errors(slots, [1.4, 0.17], ratios, right) == 0
+    one_wrong_first = [{1: (1, 1, 1, 0), -1: (1, 1, 1, 1)}, right[1]]
+    assert measure.function_errors(slots, [1.4, 0.17], ratios, one_wrong_first) == 1
+    two_wrong_last = [right[0], {1: (0, 0, 0, 0), -1: (1, 1, 0, 0)}]
+    assert measure.function_errors(slots, [1.4, 0.17], ratios, two_wrong_last) == 2
+
+
+def test_function_keeps_a_code_across_slots_without_clear():
+    slots = [stimuli.Slot(excursion=0.33, kind="ring", clear=False), stimuli.Slot(clear=True)]
+    held = [{1: (1, 0, 0, 0), -1: (0, 0, 0, 0)}] * 2
+    lost = [held[0], {1: (0, 0, 0, 0), -1: (0, 0, 0, 0)}]
+    assert measure.function_errors(slots, [0.33, 0.0], [0.2, 0.0], held) == 0
+    assert measure.function_errors(slots, [0.33, 0.0], [0.2, 0.0], lost) == 1
+
+
+def integrator_closed_loop(frequency, crossing, second_pole=None):
+    s = 2j * math.pi * frequency
+    loop = 2 * math.pi * crossing / s
+    if second_pole:
+        loop = loop / (1 + s / (2 * math.pi * second_pole))
+    return loop / (1 + loop)
+
+
+def test_phase_margin_of_known_loops():
+    frequency = np.logspace(3, 10, 1401)
+    assert measure.crossover_margin(frequency, integrator_closed_loop(frequency, 1e6)) == pytest.approx(90, abs=0.5)
+    # a pole at the integrator's unity frequency gives 51.8 degrees
+    assert measure.crossover_margin(frequency, integrator_closed_loop(frequency, 1e6, 1e6)) == pytest.approx(51.8, abs=0.5)
+    assert measure.crossover_margin(frequency, integrator_closed_loop(frequency, 1e6, 1e5)) < 30
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = np.logspace(3, 5, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.crossover_margin(frequency, integrator_closed_loop(frequency, 1e8))
+
+
+def test_bandwidth_tau_of_a_first_order_lag():
+    frequency = np.logspace(6, 10, 801)
+    tau = 1.25e-9
+    ratio = 1 / (1 + 2j * math.pi * frequency * tau)
+    assert measure.bandwidth_tau(frequency, ratio) == pytest.approx(tau, rel=0.01)
+    assert measure.bandwidth_tau(frequency, 1 / (1 + 2j * math.pi * frequency * 2 * tau)) == pytest.approx(2 * tau, rel=0.01)
+
+
+def test_load_wave_reads_real_and_complex_columns(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" frequency a a b\n 1 0.5 -0.5 2\n 2 0.25 0.1 3\n")
+    wave = measure.load_wave(path)
+    assert wave["a"][0] == 0.5 - 0.5j
+    assert wave["b"][1] == 3
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n", " time v(a)\n 0 1\n 1 x\n", " time v(a)\n 0 1 2\n 1 2 3\n",
+                                  " time v(a)\n 1 1\n 0 2\n", " time v(a)\n 0 nan\n 1 2\n"])
+def test_load_wave_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "w.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.load_wave(path)
+
+
+def test_missing_wave_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load_wave(tmp_path / "absent.txt")
+
+
+def test_missing_signal_fails():
+    bench = stimuli.bench("latency")
+    wave = synthetic_wave(bench, [0.25] * 4, [0.25] * 4)
+    del wave["v(over2)"]
+    with pytest.raises(measure.MeasureError):
+        measure.measure_latency(bench, wave)
+
+
+def test_reading_outside_the_run_fails():
+    bench = stimuli.bench("spike")
+    wave = synthetic_wave(bench, [0.25] * 4, [0.25] * 4)
+    cut = wave["time"] < bench.start(3)
+    short = {k: v[cut] for k, v in wave.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.measure_spike(bench, short)
+
+
+def test_main_fails_without_data(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "latency"]) == 1
+    assert measure.main(["measure.py", "nobench"]) == 1
+
+
+def test_idle_current_average():
+    bench = stimuli.bench("idle")
+    time = np.arange(0, bench.stop, 1e-9)
+    wave = {"time": time, "v(vdda)": np.full_like(time, 3.3), "v(supplysource)": 3.3 + 0.5e-3 + 0 * time}
+    wave["v(supplysource)"][time > bench.start(1) + 0.5e-6] += 0.2e-3
+    assert measure.measure_idle(bench, wave)["ivdda_ma"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_committed_stimuli_are_current():
+    for name in stimuli.BENCHES:
+        committed = (ROOT / "benches" / "lib" / f"stim_{name}.sp").read_text()
+        assert committed == stimuli.deck_include(name), f"run make stimuli for {name}"
