@@ -22,15 +22,15 @@ class MeasureError(Exception):
     pass
 
 
-def load_wave(path):
+def load_wave(path, least_rows=2):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
     A complex vector has two columns under one name and comes back complex."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
+    if len(lines) < least_rows + 1:
+        raise MeasureError(f"{path}: fewer than {least_rows} data rows")
     names = lines[0].split()
     try:
         data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
@@ -80,8 +80,16 @@ def first_peak(time, values, start, polarity):
     baseline = value_at(time, values, start)
     selected = window(time, start, start + FIRST_PEAK_WINDOW)
     departure = polarity * (values[selected] - baseline)
+    times = time[selected]
     index = int(np.argmax(departure))
-    return float(departure[index]), float(time[selected][index])
+    if 0 < index < len(departure) - 1:
+        # a parabola through the three points about the largest sample, since the step can reach 1 ns
+        span = times[index - 1:index + 2] - times[index]
+        a, b, c = np.polyfit(span, departure[index - 1:index + 2], 2)
+        if a < 0:
+            vertex = -b / (2 * a)
+            return float(c - b * b / (4 * a)), float(times[index] + vertex)
+    return float(departure[index]), float(times[index])
 
 
 def second_lobe(time, values, start, polarity):
@@ -365,7 +373,7 @@ def measure_filter(bench, wave, folder):
     need(ac, "frequency", "v(xchip.att)", "v(xchip.xover0.f)", "v(xchip.xunder0.f)")
     taus = [bandwidth_tau(ac["frequency"], ac[n] / ac["v(xchip.att)"])
             for n in ("v(xchip.xover0.f)", "v(xchip.xunder0.f)")]
-    dc = load_wave(folder / "filter_dc.txt")
+    dc = load_wave(folder / "filter_dc.txt", least_rows=1)
     offsets = [abs(dc[f"v(xchip.x{side}{i}.f)"][0] - dc["v(xchip.att)"][0])
                for side in ("over", "under") for i in range(4) if f"v(xchip.x{side}{i}.f)" in dc]
     if len(offsets) != 8:

@@ -6,20 +6,19 @@ xc1c att rail cap_cmim w=12.85u l=12.85u
 xc1d att rail cap_cmim w=12.85u l=12.85u
 
 * fine divider capacitor
-xc2a att vss cap_cmim w=12.85u l=12.85u   ; three units and a trimmed fourth, since about 0.2 pF of ATT is parasitic
+xc2a att vss cap_cmim w=12.85u l=12.85u   ; three units and a trimmed fourth, since the bits and the switch put about 0.2 pF on ATT
 xc2b att vss cap_cmim w=12.85u l=12.85u
 xc2c att vss cap_cmim w=12.85u l=12.85u
-xc2d att vss cap_cmim w=12.85u l=5.1u
+xc2d att vss cap_cmim w=12.85u l=3.1u
 
-* coarse capacitor, eight units
-xc3a b vss cap_cmim w=12.85u l=12.85u      ; the switch's junctions on B are folded into C3
+* coarse capacitor, six units and a trim
+xc3a b vss cap_cmim w=12.85u l=12.85u      ; the switch's junctions put about 0.45 pF on B, folded into C3
 xc3b b vss cap_cmim w=12.85u l=12.85u
 xc3c b vss cap_cmim w=12.85u l=12.85u
 xc3d b vss cap_cmim w=12.85u l=12.85u
 xc3e b vss cap_cmim w=12.85u l=12.85u
 xc3f b vss cap_cmim w=12.85u l=12.85u
-xc3g b vss cap_cmim w=12.85u l=12.85u
-xc3h b vss cap_cmim w=12.85u l=12.85u
+xc3g b vss cap_cmim w=12.85u l=2u
 
 * bias to the ladders' centre
 xbias att vmid vss rppd w=1u l=150u        ; 40 kOhm with C1 and C2, 80 ns high-pass

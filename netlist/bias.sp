@@ -1,8 +1,8 @@
 .subckt bias vref vmid tho0 tho1 tho2 tho3 thu0 thu1 thu2 thu3 vbn vbp vdda vss
 * ladder segment lengths, change these to re-centre the taps
 .param lref=371.8u
-.param lo0=35.4u lo1=35.4u lo2=35.4u lo3=35.4u
-.param lu0=35.4u lu1=35.4u lu2=35.4u lu3=35.4u
+.param lo0=28.6u lo1=35.4u lo2=35.4u lo3=35.4u
+.param lu0=28.6u lu1=35.4u lu2=35.4u lu3=35.4u
 
 * constant-gm core
 xm1 vbn vbn vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; interface diode at I_U

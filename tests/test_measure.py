@@ -57,6 +57,9 @@ def test_first_peak_reads_magnitude_and_sign():
     assert when == pytest.approx(11.24e-9, abs=0.1e-9)
     down, _ = measure.first_peak(t, v, 0.0, -1)
     assert down < 0.01
+    coarse = np.arange(0, 100e-9, 1.1e-9)
+    ring = 1.8 - 0.4 * np.sin(2 * math.pi * 20e6 * coarse) * np.exp(-coarse / 50e-9)
+    assert measure.first_peak(coarse, ring, 0.0, -1)[0] == pytest.approx(0.4 * stimuli.PEAK_FACTOR, rel=5e-4)
 
 
 def test_trip_train_finds_each_trip_to_one_step():
@@ -201,6 +204,17 @@ def test_load_wave_refuses_garbled_files(tmp_path, text):
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.load_wave(path)
+
+
+def test_operating_point_file_has_one_row(tmp_path):
+    path = tmp_path / "dc.txt"
+    path.write_text(" v(a) v(b)\n 1.5 1.6\n")
+    assert measure.load_wave(path, least_rows=1)["v(b)"][0] == 1.6
+    with pytest.raises(measure.MeasureError):
+        measure.load_wave(path)
+    path.write_text(" v(a) v(b)\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_wave(path, least_rows=1)
 
 
 def test_missing_wave_file_fails(tmp_path):

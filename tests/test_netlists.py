@@ -62,3 +62,8 @@ def test_missing_node_fails():
 def test_garbled_netlists_fail(text):
     with pytest.raises(netlists.NetlistError):
         netlists.chip_devices(text)
+
+
+def test_committed_probe_is_current():
+    committed = (ROOT / "benches" / "lib" / "overstress_probe.sp").read_text()
+    assert committed == netlists.probe_include(netlists.project_text(ROOT)), "run make stimuli"
