@@ -45,3 +45,18 @@ Events blocked after a range change
    The first function run missed every event after a range change. The set-path hold lasts 0.97 us at
    typical and 1.65 us at the slow corner, longer than the 0.75 us that the benches waited. The benches
    now wait 2 us after each RANGE edge.
+
+Filter loss of obit in the whole circuit
+   The overshoot filter lost 4.0 percent of the 20 MHz peak at typical in the whole circuit (filter bench),
+   against the 3 percent limit. The buffer's DC gain was about 69, set by its short mirror load. A load of
+   w=4u l=2u brought the loss to 2.2 percent, and the time constant rose from 1.3 ns to 1.65 ns.
+
+Simulator stops at ATT
+   With reltol=1e-3 ngspice stopped with "timestep too small" at node ATT, always while undershoot bits were
+   switching, in about half of the trip trains and in the function and latency benches. Any small change of
+   the circuit moved or removed the failure, so no single device was at fault. The bit cells now carry
+   2 fF of estimated wiring on every comparator and latch node, and the benches set gmin=1e-10 and
+   rshunt=1e12, which passed the decks that had failed. The benches run at reltol=1e-3, which was 2.7 times
+   faster than 1e-4 and moved a first peak by less than 0.3 percent.
+   The gmin and shunt settings alone still left two trip trains stopping where a comparator's gain stage
+   switched during a 1 ns step. A step limit of 0.5 ns passed both.
