@@ -58,5 +58,7 @@ Simulator stops at ATT
    2 fF of estimated wiring on every comparator and latch node, and the benches set gmin=1e-10 and
    rshunt=1e12, which passed the decks that had failed. The benches run at reltol=1e-3, which was 2.7 times
    faster than 1e-4 and moved a first peak by less than 0.3 percent.
-   The gmin and shunt settings alone still left two trip trains stopping where a comparator's gain stage
-   switched during a 1 ns step. A step limit of 0.5 ns passed both.
+   The gmin and shunt settings alone still left trip trains stopping where a comparator's gain stage
+   switched during a 1 ns step. A step limit of 0.5 ns passed the two decks that failed, but doubled the
+   time of every event bench and put CI near its two-hour limit, so the benches keep the 1 ns limit and
+   the runs that still stop are listed as unmeasured in signoff/pending.
