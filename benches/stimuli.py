@@ -1,6 +1,6 @@
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 PERIOD = 250e-9
@@ -41,7 +41,6 @@ class Bench:
     ramp: float = 0.0
     clear_at_start: bool = True
     tail: float = 0.0
-    notes: dict = field(default_factory=dict)
 
     def start(self, index):
         return FIRST_SLOT + self.ramp + index * PERIOD
@@ -80,26 +79,16 @@ def with_range(coarse, clear=True):
     return [Slot(coarse=coarse, clear=clear) for _ in range(RANGE_PAUSE)]
 
 
-def latency_bench():
+def each_bit_bench(name, factor, kind):
+    """One event a bit, polarity and range, at factor times the bit's nominal trip."""
     slots = []
     for coarse in (False, True):
         if coarse:
             slots += with_range(True)
         for polarity in (1, -1):
             for bit, trip in enumerate(trips(coarse), start=1):
-                slots.append(Slot(excursion=polarity * 1.3 * trip, kind="ring", coarse=coarse, bit=bit))
-    return Bench("latency", slots)
-
-
-def spike_bench():
-    slots = []
-    for coarse in (False, True):
-        if coarse:
-            slots += with_range(True)
-        for polarity in (1, -1):
-            for bit, trip in enumerate(trips(coarse), start=1):
-                slots.append(Slot(excursion=polarity * 1.5 * trip, kind="spike", coarse=coarse, bit=bit))
-    return Bench("spike", slots)
+                slots.append(Slot(excursion=polarity * factor * trip, kind=kind, coarse=coarse, bit=bit))
+    return Bench(name, slots)
 
 
 def bubble_bench():
@@ -168,8 +157,8 @@ BENCHES = {
     "trip_fine_under": lambda: trip_bench("trip_fine_under", -1, False),
     "trip_coarse_over": lambda: trip_bench("trip_coarse_over", 1, True),
     "trip_coarse_under": lambda: trip_bench("trip_coarse_under", -1, True),
-    "latency": latency_bench,
-    "spike": spike_bench,
+    "latency": lambda: each_bit_bench("latency", 1.3, "ring"),
+    "spike": lambda: each_bit_bench("spike", 1.5, "spike"),
     "bubble": bubble_bench,
     "ripple": ripple_bench,
     "powerup": powerup_bench,
