@@ -1,7 +1,10 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and its fix.
+Each entry gives what failed, its cause and its fix. Every figure is from the schematic at typical unless it
+names another corner. Figures of a single block come from that block's own test decks, which drive it
+with ideal bias currents and are not kept in the project. Figures of the whole circuit come from the
+named bench, run with `signoff sim` at typical.
 
 Bias copies in the bit cells
    A single sg13_hv_nmos of w=4u on VBN carried 8.96 uA instead of 10 uA, and a copy of twice its diode's
@@ -37,17 +40,17 @@ Supply level of the power-on hold
    corner sat on 1.2 V. The rppd drops in both were too large and were shortened.
 
 Attenuator ratio
-   The first whole-circuit run gave first-peak gains of 0.451 in fine and 0.204 in coarse, a ratio of 2.21
+   The first run of the function bench gave first-peak gains of 0.451 in fine and 0.204 in coarse, a ratio of 2.21
    where the thresholds need 2. The range switch's junctions and wiring put about 0.45 pF on B. C3 lost
    that much capacitance, and C2 lost the 0.04 pF by which the bits' load exceeded its estimate.
 
 Events blocked after a range change
-   The first function run missed every event after a range change. The set-path hold lasts 0.97 us at
+   The first run of the function bench missed every event after a range change. The set-path hold lasts 0.97 us at
    typical and 1.65 us at the slow corner, longer than the 0.75 us that the benches waited. The benches
    now wait 2 us after each RANGE edge.
 
 Filter loss of obit in the whole circuit
-   The overshoot filter lost 4.0 percent of the 20 MHz peak at typical in the whole circuit (filter bench),
+   The overshoot filter lost 4.0 percent of the 20 MHz peak at typical in the filter bench,
    against the 3 percent limit. The buffer's DC gain was about 69, set by its short mirror load. A load of
    w=4u l=2u brought the loss to 2.2 percent, and the time constant rose from 1.3 ns to 1.65 ns.
 

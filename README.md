@@ -9,8 +9,8 @@ from the watched rail, and uses sg13_hv transistors, rppd resistors and cap_cmim
 Each bit filters the attenuated rail through a current-mirror filter capacitor. A small cap_cmim on the
 output of a unity-gain buffer returns its current through a diode, and a copy of that diode draws N times
 as much from the same node, so the node sees (N+1) times the capacitor. The buffer's gm comes from a
-constant-gm core, so the time constant of about 1.25 ns spreads only with the capacitor and the core's
-resistor. The filter passes the 20 MHz ringing and rejects a 0.5 ns spike.
+constant-gm core, so the time constant spreads mainly with the capacitor and the core's resistor. The
+filter bench of the CI run below gives 1.65 ns at typical on the schematic. The filter passes the 20 MHz ringing and rejects a 0.5 ns spike.
 
 ```
  RAIL --C1--+-- ATT --+----------------- 4 x obit (nmos input) ---- OVER[3:0]
@@ -73,7 +73,7 @@ The table is spec/table.md of one run of `.ci/run` in a clean clone of commit 71
 |---|---|---|---|
 | VDDA | supply | 3.0 to 3.6 V | analog supply |
 | VSS | ground | 0 V | analog ground |
-| RAIL | input | 3.3 V rail | watched rail, about 0.6 pF of load |
+| RAIL | input | 3.3 V rail | watched rail, loaded by C1 in series with the divider |
 | VREF | input | 1.2 V | reference from the chip's bandgap, gate load only |
 | RANGE | input | VDDA CMOS | 0 selects fine (ratio 1/2), 1 selects coarse (ratio 1/4) |
 | CLR | input | VDDA CMOS | 1 holds every latch cleared |
