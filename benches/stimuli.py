@@ -40,14 +40,13 @@ class Bench:
     slots: list
     ramp: float = 0.0
     clear_at_start: bool = True
-    tail: float = 0.0
 
     def start(self, index):
         return FIRST_SLOT + self.ramp + index * PERIOD
 
     @property
     def stop(self):
-        return self.start(len(self.slots)) + self.tail
+        return self.start(len(self.slots))
 
 
 def trips(coarse):
@@ -173,13 +172,6 @@ def bench(name):
     if name not in BENCHES:
         raise KeyError(f"no bench named {name}")
     return BENCHES[name]()
-
-
-def range_level(bench_, index, time_in_slot):
-    slot = bench_.slots[index]
-    if slot.switch_at >= 0 and time_in_slot >= slot.switch_at:
-        return not slot.coarse
-    return slot.coarse
 
 
 def pwl_points(bench_):
