@@ -1,27 +1,46 @@
-PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 CONFIG = signoff/ledgewatch.toml
 CORNER ?= tt
 
-.PHONY: setup test stimuli demo bench signoff corners clean
+.PHONY: setup test stimuli demo bench signoff crossings clean
 
-setup:
-	$(PYTHON) -m pip install --quiet numpy pytest
+setup: $(VENV)/ready
 
-test:
+# the system's python refuses pip installs, so every python step runs from this environment
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy pytest gdstk matplotlib
+	touch $@
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-stimuli:
+stimuli: setup
 	$(PYTHON) benches/stimuli.py
 	$(PYTHON) benches/netlists.py
 
-demo:
+demo: setup
 	signoff sim $(CONFIG) function --corner tt
 
-bench:
+bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
+signoff: setup
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build spec
+
+.PHONY: layout rules
+
+layout: setup
+	$(PYTHON) layout/att.py
+	$(PYTHON) layout/obit.py
+
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/att.gds build/layout/obit.gds
+
+# crossings of the specification's ranges beyond the signed-off corners, run outside CI
+crossings: setup
+	signoff run benches/crossings.toml

@@ -421,6 +421,87 @@ def measure_overstress(folder):
     return {"vmax_v": worst}
 
 
+ATT_STRESS_NETS = (r"att", r"xatt\.b")
+ATT_STRESS_EXCURSION = 2.5
+EXCURSION_TOLERANCE = 0.05
+
+
+def measure_att_stress(folder):
+    """Largest stress on the attenuator's own transistors with a terminal on ATT or B. Extraction renames
+    devices, so they are found by their nets in the netlist that the run simulated."""
+    text = (folder / "run.sp").read_text()
+    cells = folder / "cells.spice"
+    if cells.is_file():
+        text = cells.read_text() + "\n" + text
+    try:
+        devices = netlists.stressed(netlists.chip_devices(text, "xatt"), ATT_STRESS_NETS)
+    except netlists.NetlistError as error:
+        raise MeasureError(str(error)) from None
+    if not devices:
+        raise MeasureError("no transistor of xatt has a terminal on att or b")
+    wave = load_wave(folder / "stress.txt")
+    need(wave, "time", "v(rail)")
+    bench = stimuli.bench("overstress")
+    for index, slot in ring_slots(bench):
+        polarity = slot_polarity(slot)
+        excursion, _ = first_peak(wave["time"], wave["v(rail)"], bench.start(index), polarity)
+        print(f"event {index} polarity {polarity:+d} coarse {int(slot.coarse)} excursion {excursion:.3f} V")
+        if abs(excursion / ATT_STRESS_EXCURSION - 1) > EXCURSION_TOLERANCE:
+            raise MeasureError(f"event {index} reaches {excursion:.3f} V at the pin, not {ATT_STRESS_EXCURSION} V")
+    worst, where = largest_stress(devices, wave)
+    print(f"{len(devices)} devices of the attenuator on att and b; the largest stress is on {where}")
+    return {"vmax_v": worst}
+
+
+def measure_offset(folder):
+    """Comparator offset from a dc sweep of the threshold about f: the threshold minus f where the
+    gain stage passes half its swing, and the threshold minus att there, which adds the servo's residual."""
+    sweep = load_wave(folder / "offset.txt")
+    need(sweep, "v(threshold)", "v(xbit.f)", "v(att)", "v(xbit.trip)")
+    trip = sweep["v(xbit.trip)"]
+    middle = (trip.max() + trip.min()) / 2
+    if trip.max() - trip.min() < 1:
+        raise MeasureError(f"the gain stage swings only {trip.max() - trip.min():.3f} V in the sweep")
+    above = trip > middle
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) != 1:
+        raise MeasureError(f"the gain stage crosses half its swing {len(crossings)} times, not once")
+    index = crossings[0]
+    fraction = (middle - trip[index]) / (trip[index + 1] - trip[index])
+
+    def at_switch(values):
+        return values[index] + fraction * (values[index + 1] - values[index])
+
+    threshold = at_switch(sweep["v(threshold)"])
+    return {"offset_mv": (threshold - at_switch(sweep["v(xbit.f)"])) * 1e3,
+            "trip_mv": (threshold - at_switch(sweep["v(att)"])) * 1e3}
+
+
+OBIT_FILTER_NODES = ("v(att)", "v(xover0.f)")
+# the filter bench's events move att by about 0.2 V; less means the event did not arrive
+OBIT_FILTER_LEAST_PEAK = 0.02
+
+
+def measure_obit_filter(bench, wave):
+    """Loss of the first peak from ATT to f of the drawn overshoot bit 1, on the filter bench's overshoot events."""
+    need(wave, "time", *OBIT_FILTER_NODES)
+    time = wave["time"]
+    losses = []
+    for index, slot in ring_slots(bench):
+        if slot_polarity(slot) < 0:
+            continue
+        start = bench.start(index)
+        reference, _ = first_peak(time, wave["v(att)"], start, 1)
+        if reference < OBIT_FILTER_LEAST_PEAK:
+            raise MeasureError(f"att rises by only {reference * 1e3:.1f} mV in the event at {start * 1e9:.0f} ns")
+        filtered, _ = first_peak(time, wave["v(xover0.f)"], start, 1)
+        losses.append(100 * (1 - filtered / reference))
+        print(f"event {index}: attenuator peak {reference * 1e3:.2f} mV, filtered {filtered * 1e3:.2f} mV")
+    if not losses:
+        raise MeasureError(f"bench {bench.name} holds no overshoot event")
+    return {"loss_pct": max(losses)}
+
+
 MEASURES = {
     "latency": measure_latency,
     "ripple": measure_ripple,
@@ -438,6 +519,14 @@ def run(name, folder):
         return measure_stability(folder)
     if name == "overstress":
         return measure_overstress(folder)
+    if name == "offset_obit":
+        return measure_offset(folder)
+    if name == "att_stress":
+        return measure_att_stress(folder)
+    if name == "offset_ubit":
+        return measure_offset(folder)
+    if name == "obit_filter":
+        return measure_obit_filter(stimuli.bench("filter"), load_wave(folder / "wave.txt"))
     bench = stimuli.bench(name)
     wave = load_wave(folder / "wave.txt")
     if name == "filter":

@@ -1,6 +1,6 @@
 loop margins of the reference loop, the mirror filters and their servos
 * bit 1 of each polarity takes its servo reference through a test source, the other bits as in the top
-xatt rail att vmid sel vdda 0 att
+xatt rail att vmid sel vbn vdda 0 att
 xbias vref vmid tho0 tho1 tho2 tho3 thu0 thu1 thu2 thu3 vbn vbp vdda 0 bias
 xctrl clr range vref vbn vbp rst blk sel vdda 0 ctrl
 xover0 att referenceover tho0 rst blk over0 vbn vbp vdda 0 obit

@@ -113,7 +113,7 @@ def ripple_bench():
 
 def powerup_bench():
     # reset falls up to 13.6 us after the end of the 10 us ramp, so events start 17 us after it
-    slots = [Slot(clear=False) for _ in range(68)]
+    slots = [Slot(clear=False) for _ in range(math.ceil(17e-6 / PERIOD))]
     slots += [Slot(excursion=1.3, kind="ring"), Slot(excursion=-1.3, kind="ring")]
     return Bench("powerup", slots, ramp=10e-6, clear_at_start=False)
 

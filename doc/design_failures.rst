@@ -65,3 +65,85 @@ Simulator stops at ATT
    switched during a 1 ns step. A step limit of 0.5 ns passed the two decks that failed, but doubled the
    time of every event bench and put CI near its two-hour limit, so the benches keep the 1 ns limit and
    the runs that still stop are listed as unmeasured in signoff/pending.
+
+Simulator stops after the pin damping
+   R_in, an rppd of 100 Ohm between the RAIL pin and C1, damps the pin's 2 GHz resonance. With it the four
+   typical samples of the fine undershoot train completed at the 1 ns step limit, where three of four had
+   stopped before. The stops are not gone. Sample 4 of that train, rerun by hand with 225 ns slots, stopped
+   at 13.41 us with "timestep too small" at node rail. The nodes saved over the 70 ns before each stop
+   showed the same picture every time: undershoot bit 0's comparator output and gain stage were switching
+   within one step. Each of the following was one run of sample 4 at typical, and each stopped as that
+   comparator switched unless it says otherwise.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 60 40
+
+      * - Change against the 1 ns step limit
+        - Result
+      * - 2 ns step limit
+        - stop at 5.51 us, node rail
+      * - 5 ns step limit
+        - stop at 5.51 us, node rail
+      * - 5 ns, R_in between C1 and ATT
+        - stop at 7.78 us, node coupled
+      * - 5 ns, R_in between C1 and ATT, 0.2 pF from the pin to VSS
+        - stop at 3.51 us, node coupled
+      * - 5 ns, 10 fF on the undershoot comparator's output and gain nodes
+        - stop at 7.53 us, node rail
+      * - 5 ns, trapezoidal integration
+        - completed with 10,265 timepoints against 26,143, but event 18 read 0000 against 1000
+      * - 2 ns, trapezoidal integration
+        - stop at 7.76 us, node rail
+      * - 5 ns, itl4=100
+        - stop at 5.51 us, node rail
+      * - 5 ns, chgtol=1e-13
+        - stop at 5.52 us, node rail
+      * - 5 ns, plain capacitors for the attenuator's MIM units (diagnosis only)
+        - stop at 4.01 us, node rail
+      * - 5 ns, a plain 100 Ohm resistor for R_in (diagnosis only)
+        - stop at 7.78 us, node rail
+      * - 5 ns, no board inductance (diagnosis only)
+        - stop at 5.78 us, node coupled
+      * - 5 ns, 0.2 pF from the pin to VSS
+        - stop at 5.29 us, node rail
+      * - 5 ns, KLU in place of the default solver
+        - stop at 6.01 us, node rail
+      * - 5 ns, pivrel=0.1
+        - stop at 6.76 us, node rail
+      * - 5 ns, reltol=3e-4
+        - stop at 11.78 us, node rail
+      * - 5 ns, trtol=2
+        - stop at 12.83 us, node rail
+      * - 5 ns, trtol=3
+        - completed with 24,311 timepoints, every code equal
+      * - 5 ns, trtol=1
+        - completed with 36,100 timepoints, every code equal
+      * - 1, 2 and 5 ns, reltol=1e-4
+        - all three completed with 41,000 to 47,000 timepoints and every code equal, at 1.7 times the CPU time
+
+   Tighter tolerances completed five of seven runs, but trtol=2 stopped where trtol=1 and trtol=3 both
+   completed, so no setting was shown to remove the stops. The only one that completed every time
+   (reltol=1e-4) costs 1.7 times the CPU time, which CI cannot hold. The stops point at the
+   truncation-error control accepting a step across which an undershoot comparator changes state. The
+   1 ns step limit stays, and so does R_in at the pin. Runs that still stop are listed in signoff/pending.
+
+Shorter slots
+   A slot of 225 ns, where the ringing has fallen to 1.1 percent and its phase is again at a zero, was run
+   against the 250 ns slot on sample 4 of the fine undershoot train at typical with the same circuit. Of the
+   57 events that both runs reached, two codes differed, at 0.5597 V (bit 2) and 0.752 V (bit 3), where the
+   shorter slot tripped one step later. The slot stays at 250 ns.
+
+Range switch gates at the fast corner
+   The switch's gates now swing between rails held 0.1 V inside the supply, a 100 kOhm rppd at each end of
+   one 1 uA path, so that a kick from ATT no longer lifts a gate past 3.6 V. In the first run of the
+   overstress bench at the fast corner with them, gaten still reached 3.797 V, because the MOS capacitors
+   meant to hold the gate rails had their drains, not their gates, on the rails. With the gates on the rails
+   the overstress bench gave 3.544 V at the fast corner, on a filter cascode of obit, not on the switch.
+
+Trip points after the bit redesign
+   Nominal trains at typical (no mismatch) with the redesigned bits and the extracted attenuator put every
+   trip about 24 percent high, for example 0.310, 0.612, 0.925 and 1.243 V for the fine overshoot bits. A
+   straight line through tap voltage against trip gave 0.369 V/V and -20 mV for overshoot and 0.380 V/V and
+   -29 mV for undershoot, and the ladder segments were cut to put the lines' trips at the nominal values.
+   The coarse trips were twice the fine ones within 3 percent, so C3 kept its size.

@@ -61,3 +61,75 @@ names the test or run that covers it.
      - The range hold drives a separate line BLK that blocks the latches' set path, asserted before the
        switch moves and held at least 0.4 us. RST is raised only by CLR and power-on.
      - function bench, which reads a stored code after an idle range change
+
+The first whole circuit was then read as netlists and waveforms, its benches were rerun one corner at a
+time, and the plan was revised and read again. The findings follow. A figure named in this table comes from
+the schematic unless it says extracted, and from the run that the last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ngspice stopped with "timestep too small" in 26 of 48 trip trains and in 2 of 3 bubble runs, so
+       14 trip rows and the bubble row had no figure.
+     - serious
+     - R_in (100 Ohm rppd) damps the pin's 2 GHz resonance and bias carries 11 pF of VDDA decoupling. Every
+       stop examined since then fell where an undershoot comparator switched within one step, and no
+       tolerance, integration method or pin arrangement tried removed it (design failures, eleven runs).
+     - every trip, bubble and function run in CI; the rows of stopped runs stay in signoff/pending
+   * - CI took 59 minutes on 8 cores and would not fit 120 minutes on 2 cores.
+     - serious
+     - R_in first, then fewer devices and shorter slots, each checked by one train run both ways. A 225 ns
+       slot changed two codes and was dropped, and larger step limits stopped.
+     - CI wall time and the CPU time of each bench, in the closing record of each CI run
+   * - Scaling the filter capacitor by 1.21 moved tau by 4.9 percent, so parasitics set the time
+       constant, and the filter lost 4.4 percent at slow.
+     - serious
+     - Comparator and servo drains cascoded, the buffer's current raised at the core's density, N raised with
+       cascoded repeated copies, so that (N+1)C is at least half of F's capacitance.
+     - filter bench with the capacitor's area scaled by 1.21, row filter_loss, row obit_filter_loss (extracted)
+   * - The undershoot comparator's 2u x 0.5u pair and 0.6u x 0.5u mirror gave about 19 mV at ATT at one
+       sigma against a 31 mV window for bit 1.
+     - serious
+     - Pair and load areas from the offset budget, under 4 mV at ATT at one sigma for the comparator.
+     - offset benches offset_obit and offset_ubit (eight samples each at typical), the trip rows
+   * - At the fast corner the range switch's gates rose 16 mV above VDDA and dipped below VSS in a 2.5 V
+       coarse event, so the switch saw 3.616 V.
+     - serious
+     - Both gates swing between rails held 0.1 V inside the supply (100 kOhm rppd and a 1 uA sink, each rail
+       held by a 1.9 pF MOS capacitor), and the switch widened from 100 um to 130 um for R_on at slow.
+     - rows overstress and att_overstress (extracted att)
+   * - The planted circuit fault said that the tool had planted it, and its row already missed at slow.
+     - minor
+     - The patch says only that it is a deliberate test bug and what it changes, and it is credited once its
+       row passes without it.
+     - faults check of signoff/ledgewatch.toml
+   * - At the plan's first bounds (tau 1.6 ns at slow, A0 of 200, a 300 MHz multiplier corner) the steady
+       20 MHz loss is 3.08 percent, and 3.25 percent with the passives' spread.
+     - serious
+     - Tau at most 1.33 ns at typical and 1.6 ns at slow, A0 at least 300 and the multiplier's corner above
+       500 MHz at slow.
+     - row filter_loss at the three corners
+   * - Seventy percent of F's capacitance in (N+1)C needs 3.6 to 4.8 times the first circuit's gm, 65 to
+       75 uA a bit.
+     - serious
+     - Parasitics counted with the offset-sized pair first, drains cascoded, then the current raised, within
+       70 uA a bit and 0.8 mA in all.
+     - row supply_current, filter bench
+   * - The first CPU levers give a factor of 0.66, not enough for 45 minutes on 8 cores.
+     - serious
+     - A target of 3 CPU-minutes a train, R_in first, the model bench's transistor trains only around the
+       model's trips, faults aimed at cheap benches.
+     - CI wall time; open in signoff/pending while it is missed
+   * - The offset budget left out the train's step, up to 3.75 mV at ATT for bit 1.
+     - minor
+     - The step is a line of the budget.
+     - the trip rows
+   * - R_in of 50 Ohm leaves a Q of 2.3 at the pin.
+     - minor
+     - R_in is 100 Ohm, Q near 1.2, under 0.01 percent of loss at 20 MHz.
+     - the trip rows, whose excursion is measured at the pin ahead of R_in

@@ -1,74 +1,81 @@
 .subckt bias vref vmid tho0 tho1 tho2 tho3 thu0 thu1 thu2 thu3 vbn vbp vdda vss
 * ladder segment lengths, change these to re-centre the taps
 .param lref=371.8u
-.param lo0=28.6u lo1=35.4u lo2=35.4u lo3=35.4u
-.param lu0=28.6u lu1=35.4u lu2=35.4u lu3=35.4u
+.param lo0=22.3u lo1=28.4u lo2=28.4u lo3=28.4u
+.param lu0=20.1u lu1=29.2u lu2=29.2u lu3=29.2u
 
 * constant-gm core
-xm1 vbn vbn vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; interface diode at I_U
-xm2 shield vbn degen vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; four times xm1
-xm3 vbp vbp vdda vdda sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; interface diode at I_U
-xm4 vbn vbp vdda vdda sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm5 vbp cascode shield vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; holds xm2 drain near vbn
-xr1 degen vss vss rppd w=1u l=68u                                                          ; 17.6 kOhm sets I_U = 5 uA
+xcorediode vbn vbn vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u              ; unit device of every bit copy, at I_U
+xcoremirror shield vbn degenerate vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; four units, sets gm = 1/R with the resistor
+xcorepdiode vbp vbp vdda vdda sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; pmos unit device, at I_U
+xcorepcopy vbn vbp vdda vdda sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; returns I_U to the nmos diode
+xcorecascode vbp cascode shield vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; holds the mirror's drain near vbn, so the core ignores the supply
+xcoreresistor degenerate vss vss rppd w=1u l=68u                                                    ; 17.6 kOhm sets I_U = 5 uA
 * cascode bias
-xm6 cascode vbp vdda vdda sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; half I_U
-xm7 cascode cascode stack vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same density as xm5
-xm8 stack stack vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcascodesource cascode vbp vdda vdda sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; half I_U
+xcascodediode cascode cascode stack vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same density as the core cascode
+xcascodefoot stack stack vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; lifts the cascode gate one vgs above the mirror's source
+
 * start-up
 * start is charged from kick, a tap of the vmid divider, only while cascode is low, so nothing flows once the core runs.
-xm9 vbp start vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm26 start cascode kick vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; long, so its off leakage is small
-xm27 start vbn vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xstartpull vbp start vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; pulls vbp down until the core conducts
+xstartcharge start cascode kick vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; long, so its off leakage is small
+xstartclear start vbn vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; discharges start once vbn is up
 
 * reference amplifier
-xm10 load vref tail vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u     ; wide for headroom at 1.2 V
-xm11 drive force tail vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm12 load load vdda vdda sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm13 drive load vdda vdda sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm14 tail vbn vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; I_U
-xc1 drive vss cap_cmim w=26u l=26u                                                        ; 1 pF dominant pole
+xampinput load vref tail vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; wide for headroom at 1.2 V
+xampfeedback drive force tail vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u     ; matches the input
+xampload load load vdda vdda sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; long, for gain and a small offset
+xampmirror drive load vdda vdda sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; matches the load
+xamptail tail vbn vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u              ; I_U
+xampcompensation drive vss cap_cmim w=26u l=26u                                                    ; 1 pF dominant pole
 * reference follower and resistor
-xm15 pcasc drive force vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xr2 force vss vss rppd w=1u l={lref}                                                      ; 96 kOhm for I_ref = 12.5 uA
+xfollower pcasc drive force vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u        ; wide, so its gate sits low enough for the amplifier
+xreferenceresistor force vss vss rppd w=1u l={lref}                                                ; 96 kOhm for I_ref = 12.5 uA
 
 * pmos master, self-biased cascode
-xm16 pmaster pgate vdda vdda sg13_hv_pmos w=48u l=8u as=16.32p ad=16.32p ps=96.68u pd=96.68u  ; 384 um2 for matching
-xm17 pgate pcasc pmaster vdda sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xr3 pgate pcasc vss rppd w=1u l=100u                                                      ; 0.32 V across the main devices
+xpmaster pmaster pgate vdda vdda sg13_hv_pmos w=48u l=8u as=16.32p ad=16.32p ps=96.68u pd=96.68u    ; 384 um2 for matching
+xpmastercascode pgate pcasc pmaster vdda sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; short, so the resistor alone sets its headroom
+xpcascoderesistor pgate pcasc vss rppd w=1u l=100u                                                 ; 0.32 V across the main devices
 * upper copy
-xm18 pupper pgate vdda vdda sg13_hv_pmos w=48u l=8u as=16.32p ad=16.32p ps=96.68u pd=96.68u
-xm19 tho3 pcasc pupper vdda sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xuppercopy pupper pgate vdda vdda sg13_hv_pmos w=48u l=8u as=16.32p ad=16.32p ps=96.68u pd=96.68u  ; equal to the master
+xuppercascode tho3 pcasc pupper vdda sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; equal to the master's cascode
 * copy into the nmos master
-xm20 pturn pgate vdda vdda sg13_hv_pmos w=48u l=8u as=16.32p ad=16.32p ps=96.68u pd=96.68u
-xm21 ncasc pcasc pturn vdda sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xturncopy pturn pgate vdda vdda sg13_hv_pmos w=48u l=8u as=16.32p ad=16.32p ps=96.68u pd=96.68u    ; equal to the master
+xturncascode ncasc pcasc pturn vdda sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; equal to the master's cascode
 
 * nmos master, self-biased cascode
-xr4 ncasc ngate vss rppd w=1u l=100u                                                      ; 0.32 V across the main devices
-xm22 ngate ncasc nmaster vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm23 nmaster ngate vss vss sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u    ; 200 um2 for matching
+xncascoderesistor ncasc ngate vss rppd w=1u l=100u                                                 ; 0.32 V across the main devices
+xnmastercascode ngate ncasc nmaster vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; short, so the resistor alone sets its headroom
+xnmaster nmaster ngate vss vss sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u         ; 200 um2 for matching
 * lower copy
-xm24 nlower ngate vss vss sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xm25 thu3 ncasc nlower vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xlowercopy nlower ngate vss vss sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u       ; equal to the master
+xlowercascode thu3 ncasc nlower vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; equal to the master's cascode
 
 * upper ladder
-xr5 tho3 tho2 vss rppd w=1u l={lo3}
-xr6 tho2 tho1 vss rppd w=1u l={lo2}
-xr7 tho1 tho0 vss rppd w=1u l={lo1}
-xr8 tho0 vmid vss rppd w=1u l={lo0}
+* one sheet and width for every segment and the reference resistor, so the taps follow VREF alone
+xupper3 tho3 tho2 vss rppd w=1u l={lo3}
+xupper2 tho2 tho1 vss rppd w=1u l={lo2}
+xupper1 tho1 tho0 vss rppd w=1u l={lo1}
+xupper0 tho0 vmid vss rppd w=1u l={lo0}
 * lower ladder
-xr9 vmid thu0 vss rppd w=1u l={lu0}
-xr10 thu0 thu1 vss rppd w=1u l={lu1}
-xr11 thu1 thu2 vss rppd w=1u l={lu2}
-xr12 thu2 thu3 vss rppd w=1u l={lu3}
+xlower0 vmid thu0 vss rppd w=1u l={lu0}
+xlower1 thu0 thu1 vss rppd w=1u l={lu1}
+xlower2 thu1 thu2 vss rppd w=1u l={lu2}
+xlower3 thu2 thu3 vss rppd w=1u l={lu3}
 
 * mid-supply divider
-xr13 vdda upperhalf vss rppd w=0.5u l=333u                                                ; 4.8 uA, 170 kOhm source
-xr14 upperhalf vmid vss rppd w=0.5u l=333u
-xr15 vmid kick vss rppd w=0.5u l=222u
-xr16 kick vss vss rppd w=0.5u l=444u
-xc2 vmid vss cap_cmim w=42u l=42u                                                         ; four of 2.6 pF
-xc3 vmid vss cap_cmim w=42u l=42u
-xc4 vmid vss cap_cmim w=42u l=42u
-xc5 vmid vss cap_cmim w=42u l=42u
+xdividertop vdda upperhalf vss rppd w=0.5u l=333u                                                  ; 4.8 uA, 170 kOhm source
+xdividerupper upperhalf vmid vss rppd w=0.5u l=333u                                                ; equal halves, so vmid is vdda/2
+xdividerlower vmid kick vss rppd w=0.5u l=222u                                                     ; with the bottom part, puts kick at vdda/3 for the start-up
+xdividerbottom kick vss vss rppd w=0.5u l=444u
+xmidcap1 vmid vss cap_cmim w=42u l=42u                                                             ; four of 2.6 pF, 1.8 us with the divider
+xmidcap2 vmid vss cap_cmim w=42u l=42u
+xmidcap3 vmid vss cap_cmim w=42u l=42u
+xmidcap4 vmid vss cap_cmim w=42u l=42u
+
+* supply decoupling
+* latch and comparator edges draw mA for a ns through the supply's 1 Ohm, so the macro carries its own charge
+xdecouple1 vss vdda vss vss sg13_hv_nmos w=40u l=30u as=13.6p ad=13.6p ps=80.68u pd=80.68u   ; 5.6 pF of gate oxide
+xdecouple2 vss vdda vss vss sg13_hv_nmos w=40u l=30u as=13.6p ad=13.6p ps=80.68u pd=80.68u   ; 5.6 pF, 11 pF in all
 .ends bias

@@ -1,116 +1,116 @@
 .subckt ctrl clr range vref vbn vbp rst blk sel vdda vss
 * supply slew sense
 * the cap current is mirrored against a core copy, so a steady supply draws nothing here.
-xc1 vdda slew cap_cmim w=32u l=32u                                                        ; 1.5 pF, 0.15 uA at 0.1 V/us
-xm1 slew slew vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2 steady slew vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm3 steady vbp vdda vdda sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; about 0.15 uA
+xslewcap vdda slew cap_cmim w=32u l=32u                                                              ; 1.5 pF, 0.15 uA at 0.1 V/us
+xslewdiode slew slew vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; long, so a small slew current gives a usable gate voltage
+xslewcopy steady slew vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; equal to the diode
+xslewsource steady vbp vdda vdda sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; about 0.15 uA, the slew rate's threshold
 
 * supply level sense
 * trip is vsg plus two vgs plus an i_u drop, whose rise with temperature offsets the vt fall.
-xm4 stackp stackp vdda vdda sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm5 stackp stackp stackn vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xr1 stackn level vss rppd w=0.5u l=400u                                                   ; 0.24 V at tt, trims the trip to 2.7 V
-xm6 level vbn vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; about 1.2 uA once above the trip
-xm7 low level vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm8 low vbp vdda vdda sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlevelpmos stackp stackp vdda vdda sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; diode, one vsg of the trip level
+xlevelnmos stackp stackp stackn vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; diode, one vgs of the trip level
+xlevelresistor stackn level vss rppd w=0.5u l=400u                                                   ; 0.24 V at tt, trims the trip to 2.7 V
+xlevelsink level vbn vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; about 1.2 uA once above the trip
+xlevelsense low level vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; one vgs more, switches when the stack conducts
+xlevelsource low vbp vdda vdda sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; long, a weak pull-up against the sense device
 
 * reference level sense
-xm9 unready vref refsource vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr2 refsource vss vss rppd w=0.5u l=400u                                                  ; trip near 1.0 V
-xm10 unready vbp vdda vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; about 1.2 uA
+xreferencesense unready vref refsource vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide, so its vgs is small beside the resistor's drop
+xreferenceresistor refsource vss vss rppd w=0.5u l=400u                                              ; trip near 1.0 V
+xreferencesource unready vbp vdda vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; about 1.2 uA
 
 * timer
 * the threshold is a core copy through an rppd, so the time follows r times c rather than i_u.
-xm11 threshold vbp vdda vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; about 1.2 uA
-xr3 threshold vss vss rppd w=0.5u l=1630u                                                  ; 0.83 MOhm, 1 V at tt
-xm12 timer vbp vdda vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; charge current
-xc2 timer vss cap_cmim w=58u l=58u                                                        ; 5 pF for 9 us at tt
-xm13 timer clear vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xthresholdsource threshold vbp vdda vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; about 1.2 uA
+xthresholdresistor threshold vss vss rppd w=0.5u l=1630u                                             ; 0.83 MOhm, 1 V at tt
+xtimersource timer vbp vdda vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; charge current
+xtimercap timer vss cap_cmim w=58u l=58u                                                             ; 5 pF for 9 us at tt
+xtimerclear timer clear vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; short, empties the timer while the hold is up
 * timer comparator
-xm14 mirror threshold common vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm15 waiting timer common vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm16 mirror mirror vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm17 waiting mirror vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm18 common vbp vdda vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; about 1.2 uA
-xm77 finished waiting vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm78 finished vbp vdda vdda sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; off once finished
-xm79 unfinished finished vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm80 unfinished finished vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtimerreference mirror threshold common vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long pair, for a small offset at a slow ramp
+xtimerinput waiting timer common vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; equal to the reference side
+xtimermirror mirror mirror vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; diode of the pair's load
+xtimerload waiting mirror vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; equal to the diode
+xtimertail common vbp vdda vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; about 1.2 uA
+xfinishedsense finished waiting vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; second stage, swings rail to rail
+xfinishedsource finished vbp vdda vdda sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; long, off once finished
+xunfinishedn unfinished finished vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic inverter
+xunfinishedp unfinished finished vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos for equal edges
 * timer empty
 * a plain inverter, so the hold stays up even with no core current.
-xm19 empty timer vss vss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm20 empty timer vdda vdda sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; weak, trips near vt
+xemptyn empty timer vss vss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; strong, pulls empty low while the timer is low
+xemptyp empty timer vdda vdda sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; weak, trips near vt
 
 * power-on logic
-xm21 ramping steady vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm22 ramping steady vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm23 calm ramping vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm24 calm ramping vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm25 high low vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm26 high low vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm27 ready unready vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm28 ready unready vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrampingn ramping steady vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; logic inverter
+xrampingp ramping steady vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; twice the nmos for equal edges
+xcalmn calm ramping vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; logic inverter
+xcalmp calm ramping vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; twice the nmos for equal edges
+xhighn high low vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 ; logic inverter
+xhighp high low vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; twice the nmos for equal edges
+xreadyn ready unready vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; logic inverter
+xreadyp ready unready vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; twice the nmos for equal edges
 * clear = not (calm and high and ready)
-xm29 clear calm chain1 vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm30 chain1 high chain2 vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm31 chain2 ready vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm32 clear calm vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm33 clear high vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm34 clear ready vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclearcalm clear calm chain1 vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; nand stack, minimum size
+xclearhigh chain1 high chain2 vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; nand stack, minimum size
+xclearready chain2 ready vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; nand stack, minimum size
+xclearcalmp clear calm vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; nand pull-up, minimum size
+xclearhighp clear high vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; nand pull-up, minimum size
+xclearreadyp clear ready vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; nand pull-up, minimum size
 * released = not (unfinished or empty)
-xm35 released unfinished vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm36 released empty vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm37 released unfinished series vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm38 series empty vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreleasedunfinished released unfinished vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nor pull-down, minimum size
+xreleasedempty released empty vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; nor pull-down, minimum size
+xreleasedunfinishedp released unfinished series vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; nor stack, twice the nmos
+xreleasedemptyp series empty vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; nor stack, twice the nmos
 
 * clear input
-xm39 clrbar clr vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm40 clrbar clr vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclrbarn clrbar clr vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; input inverter, minimum size
+xclrbarp clrbar clr vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; twice the nmos for equal edges
 * reset = not (clrbar and released)
-xm41 resetbar clrbar resetchain vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm42 resetchain released vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm43 resetbar clrbar vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm44 resetbar released vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm45 resetdrive resetbar vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm46 resetdrive resetbar vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm47 rst resetdrive vss vss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 180 fF of latch inputs
-xm48 rst resetdrive vdda vdda sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xresetclr resetbar clrbar resetchain vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand stack, minimum size
+xresetreleased resetchain released vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand stack, minimum size
+xresetclrp resetbar clrbar vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; nand pull-up, minimum size
+xresetreleasedp resetbar released vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; nand pull-up, minimum size
+xresetdriven resetdrive resetbar vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; first buffer stage, twice minimum
+xresetdrivep resetdrive resetbar vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the nmos for equal edges
+xresetn rst resetdrive vss vss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 180 fF of latch inputs
+xresetp rst resetdrive vdda vdda sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; twice the nmos for equal edges
 
 * range input
-xm49 rangebar range vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm50 rangebar range vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm51 ranged rangebar vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm52 ranged rangebar vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrangebarn rangebar range vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; input inverter, minimum size
+xrangebarp rangebar range vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; twice the nmos for equal edges
+xrangedn ranged rangebar vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; minimum size
+xrangedp ranged rangebar vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; twice the nmos for equal edges
 * select delay
-xr4 ranged delayed vss rppd w=0.5u l=196u                                                  ; 100 kOhm
-xc3 delayed vss cap_cmim w=10u l=10u                                                      ; 0.15 pF, sel 12 to 15 ns late
-xm53 selbar delayed vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm54 selbar delayed vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm55 sel selbar vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm56 sel selbar vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xselectresistor ranged delayed vss rppd w=0.5u l=196u                                                ; 100 kOhm
+xselectcap delayed vss cap_cmim w=10u l=10u                                                          ; 0.15 pF, sel 12 to 15 ns late
+xselbarn selbar delayed vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; minimum size
+xselbarp selbar delayed vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; twice the nmos for equal edges
+xseln sel selbar vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; drives the switch drivers in att
+xselp sel selbar vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u              ; twice the nmos for equal edges
 * range edge, ranged xor sel
-xm57 early ranged earlychain vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm58 earlychain selbar vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm59 early ranged vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm60 early selbar vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm61 late rangebar latechain vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm62 latechain sel vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm63 late rangebar vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm64 late sel vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xearlyranged early ranged earlychain vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand stack, minimum size
+xearlyselbar earlychain selbar vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; nand stack, minimum size
+xearlyrangedp early ranged vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; nand pull-up, minimum size
+xearlyselbarp early selbar vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; nand pull-up, minimum size
+xlaterangebar late rangebar latechain vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand stack, minimum size
+xlatesel latechain sel vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; nand stack, minimum size
+xlaterangebarp late rangebar vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; nand pull-up, minimum size
+xlateselp late sel vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; nand pull-up, minimum size
 * edge = not (early and late)
-xm65 edge early edgechain vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm66 edgechain late vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm67 edge early vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm68 edge late vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm69 edgelow edge vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm70 edgelow edge vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xedgeearly edge early edgechain vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; nand stack, minimum size
+xedgelate edgechain late vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; nand stack, minimum size
+xedgeearlyp edge early vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; nand pull-up, minimum size
+xedgelatep edge late vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; nand pull-up, minimum size
+xedgelown edgelow edge vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; minimum size
+xedgelowp edgelow edge vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; twice the nmos for equal edges
 * block stretch
-xm71 hold edgelow vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm72 hold vbn vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; slow discharge from the core
-xc4 hold vss cap_cmim w=15u l=15u                                                         ; 0.34 pF, 0.45 us at fast
-xm73 blockbar hold vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm74 blockbar hold vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm75 blk blockbar vss vss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 180 fF of latch inputs
-xm76 blk blockbar vdda vdda sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xholdcharge hold edgelow vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; charges the hold at each range edge
+xholddrain hold vbn vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; slow discharge from the core
+xholdcap hold vss cap_cmim w=15u l=15u                                                               ; 0.34 pF, 0.45 us at fast
+xblockbarn blockbar hold vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; minimum size
+xblockbarp blockbar hold vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; twice the nmos for equal edges
+xblockn blk blockbar vss vss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; 180 fF of latch inputs
+xblockp blk blockbar vdda vdda sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; twice the nmos for equal edges
 .ends ctrl

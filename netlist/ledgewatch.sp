@@ -1,5 +1,5 @@
 .subckt ledgewatch rail vref range clr over0 over1 over2 over3 under0 under1 under2 under3 vdda vss
-xatt rail att vmid sel vdda vss att
+xatt rail att vmid sel vbn vdda vss att
 xbias vref vmid tho0 tho1 tho2 tho3 thu0 thu1 thu2 thu3 vbn vbp vdda vss bias
 xctrl clr range vref vbn vbp rst blk sel vdda vss ctrl
 

@@ -1,89 +1,81 @@
 .subckt obit att ref th rst blk out vbn vbp vdda vss
 * filter buffer
-xm1  load    att     tail    vss     sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; core density, so gm tracks the core
-xm2  f       f       tail    vss     sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm3  load    load    vdda    vdda    sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; long, for a DC gain near 200 at f
-xm4  f       load    vdda    vdda    sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm5  tail    vbn     vss     vss     sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; 10 uA
-* filter capacitor and diode
-xc1  f       d       cap_cmim w=2u l=2u                                                               ; tau 1.2 ns with the parasitics of f
-xm6  d       d       vss     vss     sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; short, so gm over C of d stays near 1 GHz
-xm7  stack   stack   d       vss     sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; gives the copy its cascode gate
-* copy, twice the diode
-* Copies are repeated instances, since wider devices of this length carry only 1.6 times the current at twice the width.
-xm8  copy    d       vss     vss     sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm9  copy    d       vss     vss     sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm10 f       stack   copy    vss     sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm11 f       stack   copy    vss     sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* diode current, half a unit plus trim
-xm12 feed    vbp     vdda    vdda    sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; two in series for 2.5 uA
-xm13 stack   vbp     feed    vdda    sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm14 stack   trim    vdda    vdda    sg13_hv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; long, 2.5 uA with a low gm for the servo
+xbuffertail  tail     vbn      vss      vss  sg13_hv_nmos w=12u l=1u ng=6 as=4.08p ad=4.08p ps=24.68u pd=24.68u   ; 30 uA in fingers of the core's device
+xbufferatt   attdrain att      tail     vss  sg13_hv_nmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; the core's density, so gm tracks the core
+xbufferf     fdrain   f        tail     vss  sg13_hv_nmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; matches the att side
+xattcas      load     lift     attdrain vss  sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; wide, both pair drains held 0.3 V above the tail, for the gain at f
+xfcas        f        lift     fdrain   vss  sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; matches the att side's cascode
+xloaddiode   load     load     vdda     vdda sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; 15 uA at 1.05 V, leaves the pmos cascode room
+xloadout     top      load     vdda     vdda sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; matches the load diode
+xtopcas      f        tail     top      vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; gate on the tail, so it follows att
+* cascode gate one diode above the tail
+xliftfeed    lift     vbp      vdda     vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; about 0.5 uA
+xliftdiode   lift     lift     tail     vss  sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; long, so its gate-source voltage exceeds the cascodes' by 0.3 V
+* filter capacitor and multiplier diode
+xfilter      f        d        cap_cmim w=4.5u l=4.5u                                                          ; (n+1)c about 62 percent of the capacitance at f
+xdiode       d        d        vss      vss  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; short, for the fastest corner at d the current allows
+xdiodecas    stack    stack    d        vss  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; gives the copies their cascode gate
+* copies, each a repeated instance of the diode
+xcopy1       copy1    d        vss      vss  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; the diode's geometry, one mismatch draw each
+xcopy2       copy2    d        vss      vss  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; the diode's geometry, n = 2
+xcopycas1    f        stack    copy1    vss  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as the diode's cascode, holds the copy's drain at d
+xcopycas2    f        stack    copy2    vss  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as the diode's cascode
+* diode current, a fixed part plus the servo's trim
+xdiodefeed   stack    vbp      vdda     vdda sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 5 uA
+xtrim        stack    trim     vdda     vdda sg13_hv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; long, 2.5 uA with a low gm for the servo
 * return source
-xm15 return  vbp     vdda    vdda    sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; 10 uA, matches the copy
-xm16 f       cascode return  vdda    sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xreturn      return   vbp      vdda     vdda sg13_hv_pmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; 15 uA, matches the copies
+xreturncas   f        cascode  return   vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; short, so its gate-source voltage stays small
 * return cascode bias
-* The bias is drawn from the diode, so the return source stays off until the copy can conduct at power-up.
-xm17 cascode cascode vdda    vdda    sg13_hv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; 1.7 V, leaves 0.6 V on the return source
-xm18 cascode d       vss     vss     sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the bias is drawn from the diode, so the return source stays off until the copy can conduct at power-up
+xcascodediode cascode cascode  vdda     vdda sg13_hv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; 1.7 V, leaves 0.45 V on the return source
+xcascodesink cascode  d        vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; about 2 uA
 * offset servo
-xm20 left    ref     well    well    sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u      ; 10 um2 for 1.4 mV, well on the tail so f sees little load
-xm21 right   f       well    well    sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xm22 left    left    vss     vss     sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm23 right   right   vss     vss     sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm24 trim    left    vss     vss     sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; quarter, limits the slew after a clipped lobe
-xm25 turn    right   vss     vss     sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm26 turn    turn    vdda    vdda    sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm27 trim    turn    vdda    vdda    sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm28 well    vbp     upper   vdda    sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; four in series for 1.25 uA
-xm29 upper   vbp     middle  vdda    sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm30 middle  vbp     lower   vdda    sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm31 lower   vbp     vdda    vdda    sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* The servo capacitor goes to vss, so at power-up the trim starts high and pulls f below att.
-xc2  trim    vss     cap_cmim w=16u l=16u                                                             ; loop near 1 us
+xservotail   well     vbp      vdda     vdda sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; about 1.2 uA, one long device
+xservoref    leftcas  ref      well     well sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; 10 um2 for 2 mV, well on the tail so f sees little load
+xservof      rightcas f        well     well sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; matches the ref side
+xleftcas     left     vss      leftcas  well sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; gate at vss, holds both pair drains still
+xrightcas    right    vss      rightcas well sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; matches the ref side's cascode
+xleft        left     left     vss      vss  sg13_hv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 128 um2, so the loads add under 1 mV to the servo's offset
+xright       right    right    vss      vss  sg13_hv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; matches the left load
+xtrimdown    trim     left     vss      vss  sg13_hv_nmos w=4u l=32u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; quarter, limits the slew after a clipped lobe, 128 um2 for matching
+xturn        turn     right    vss      vss  sg13_hv_nmos w=4u l=32u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; matches the trim sink
+xturndiode   turn     turn     vdda     vdda sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 64 um2, the pmos half of the quarter mirror
+xtrimup      trim     turn     vdda     vdda sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; matches the turn diode
+* the servo capacitor goes to vss, so at power-up the trim starts high and pulls f below att
+xintegrator  trim     vss      cap_cmim w=12u l=12u                                                            ; loop near 2 us
 * comparator
-xm40 mirror  th      common  vss     sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm41 sense   f       common  vss     sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm42 mirror  mirror  vdda    vdda    sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; small, keeps gm over C of sense above 1e10
-xm43 sense   mirror  vdda    vdda    sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm44 common  vbn     vss     vss     sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; 10 uA
+xcomptail    common   vbn      vss      vss  sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 5 uA, since more current draws more gate charge from f as the bit trips
+xcompth      thcas    th       common   vss  sg13_hv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; 12 um2, 2.9 mV, 3 mV with the mirror
+xcompf       fcas     f        common   vss  sg13_hv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; matches the threshold side
+xthcascode   mirror   vdda     thcas    vss  sg13_hv_nmos w=1u l=0.75u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; gate at vdda, keeps the pair's drains still, short for gm over c at sense
+xsensecas    sense    vdda     fcas     vss  sg13_hv_nmos w=1u l=0.75u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; matches the threshold side's cascode
+xmirror      mirror   mirror   vdda     vdda sg13_hv_pmos w=3u l=2.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; 6.75 um2 at 0.43 of the pair's gm, 1.1 mV
+xmirrorout   sense    mirror   vdda     vdda sg13_hv_pmos w=3u l=2.25u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; matches the mirror diode
 * gain stage
-xm45 trip    sense   vdda    vdda    sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as the mirror diode, switches at its level
-xm46 trip    vbn     vss     vss     sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; 5 uA, only while tripped
+xgain        trip     sense    vdda     vdda sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; the mirror's w/l at twice its current, so it switches just past balance
+xgainsink    trip     vbn      vss      vss  sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 5 uA, only while tripped
 * trip inverter
-xm47 idle    trip    vdda    vdda    sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm48 idle    trip    vss     vss     sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xidlep       idle     trip     vdda     vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small, the trip node's only load
+xidlen       idle     trip     vss      vss  sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; narrow, weaker than the pmos
 * set gate
-xm50 pass    idle    vdda    vdda    sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm51 set     blk     pass    vdda    sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm52 set     idle    vss     vss     sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm53 set     blk     vss     vss     sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass        pass     idle     vdda     vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; drives set past the latch's pull-down
+xsetp        set      blk      pass     vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as the pass device, in series
+xsetidle     set      idle     vss      vss  sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; narrow, only holds set low
+xsetblk      set      blk      vss      vss  sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; narrow, as the other pull-down
 * latch, inverse side
-xm54 held    state   vdda    vdda    sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; strong pull-up, so the latch powers up cleared
-xm55 inverse set     held    vdda    sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm56 inverse state   vss     vss     sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm57 inverse set     vss     vss     sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xheld        held     state    vdda     vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; strong pull-up, so the latch powers up cleared
+xinversep    inverse  set      held     vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as the held device, in series
+xinversen    inverse  state    vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds inverse low while state is high
+xinverseset  inverse  set      vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; overrides the held pull-up when set
 * latch, state side
-xm58 hold    rst     vdda    vdda    sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; weak pull-up, so the latch powers up cleared
-xm59 state   inverse hold    vdda    sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm60 state   rst     vss     vss     sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm61 state   inverse vss     vss     sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold        hold     rst      vdda     vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; weak pull-up, so the latch powers up cleared
+xstatep      state    inverse  hold     vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; weak, as the hold device
+xstaterst    state    rst      vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; overrides the weak pull-up, so reset dominates
+xstaten      state    inverse  vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds state low while inverse is high
 * output
-xm62 drive   state   vdda    vdda    sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm63 drive   state   vss     vss     sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm64 out     drive   vdda    vdda    sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; 50 fF in about 1 ns
-xm65 out     drive   vss     vss     sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* estimated wire loads
-cw1  f       vss     2f
-cw2  sense   vss     1f
-cwmirror mirror vss 2f
-cwtrip trip vss 2f
-cwidle idle vss 2f
-cwpass pass vss 2f
-cwset set vss 2f
-cwheld held vss 2f
-cwinverse inverse vss 2f
-cwhold hold vss 2f
-cwstate state vss 2f
-cwdrive drive vss 2f
+xdrivep      drive    state    vdda     vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small, drives only the output stage
+xdriven      drive    state    vss      vss  sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; narrow, as the pmos
+xoutp        out      drive    vdda     vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; 50 fF in about 1 ns
+xoutn        out      drive    vss      vss  sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; half the pmos for equal edges
 .ends obit

@@ -1,95 +1,99 @@
 .subckt ubit att ref th rst blk out vbn vbp vdda vss
 * filter buffer
-xtail1    tail    vbp     vdda    vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; 15 uA from the core
-xtail2    tail    vbp     vdda    vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtail3    tail    vbp     vdda    vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xinput    mirror  att     tail    tail   sg13_hv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u        ; wide, so the tail keeps headroom at slow
-xfeedback f       f       tail    tail   sg13_hv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmirror   mirror  mirror  vss     vss    sg13_hv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmirrorout sink    mirror  vss     vss    sg13_hv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u          ; drains through the return cascode, for gain at f
+xbuffertail  tail     vbp      vdda     vdda sg13_hv_pmos w=16u l=1u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u   ; 40 uA in fingers of the core's device
+xbufferatt   attdrain att      tail     tail sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; the core's density, so gm tracks the core
+xbufferf     fdrain   f        tail     tail sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; well on the tail, so its gate barely loads f
+xattcas      load     lift     attdrain tail sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; wide cascodes hold both drains, for the gain at f
+xfcas        f        lift     fdrain   tail sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; matches its twin
+xloaddiode   load     load     vss      vss  sg13_hv_nmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; the core's density, at the buffer's half current
+xloadout     bottom   load     vss      vss  sg13_hv_nmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; matches the diode
+xbottomcas   f        cascode  bottom   vss  sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; on the return's cascode bias, leaves the load about 0.3 V
+* cascode gate one diode below the tail
+xliftdiode   lift     lift     tail     tail sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; long, so it sits past the cascode's gate-source voltage
+xliftsink    lift     vbn      vss      vss  sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; about 1 uA
+* filter capacitor and multiplier diode
+xfilter      f        d        cap_cmim w=3.3u l=3.3u                                                          ; (n+1)c is about two thirds of the capacitance at f
+xdiode       d        d        vdda     vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; short and narrow, so gm over the capacitance at d stays above 500 mhz
+* copies, each a repeated instance of the diode
+xcopy1       copy1    d        vdda     vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; the diode's geometry, n = 2
+xcopy2       copy2    d        vdda     vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; the diode's geometry
+xcopycas1    f        copygate copy1    vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; holds the copy's drain near the diode's
+xcopycas2    f        copygate copy2    vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; holds the copy's drain near the diode's
+* copy cascode gate
+* The diode has no cascode of its own, since the gate capacitance behind one would halve the multiplier's corner.
+xcopybias    copygate copygate vdda     vdda sg13_hv_pmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; long, puts the copies' drains near the diode's
+xcopybiassink copygate vbn     vss      vss  sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; about 1 uA
+* diode current, a fixed part plus the servo's trim
+xdiodefeed   d        vbn      vss      vss  sg13_hv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; about 4 uA, leaves the trim room on both sides at every corner
+xtrim        d        trim     vss      vss  sg13_hv_nmos w=1u l=12u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; long, about 3 uA with a low gm, so the servo loop converges at dc
 * return source
-xreturn1  sink    vbn     vss     vss    sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; the copy plus about 4 uA for the trim
-xreturn2  sink    vbn     vss     vss    sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xreturn3  sink    vbn     vss     vss    sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcascode  f       ncas    sink    vss    sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* mirror diode and copy
-xdiode    d       d       vdda    vdda   sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; small, for a fast multiplier corner
-xdiodecas dcas    dcas    d       vdda   sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbias     dcas    vbn     vss     vss    sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; I_B 5 uA
-xcopy     copy    d       vdda    vdda   sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u         ; N = 2
-xcopycas  f       dcas    copy    vdda   sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xfilter   f       d       cap_cmim w=2.65u l=2.65u                                                         ; tau 1.25 ns with the parasitics of f
-* cascode bias
-xnstack1  nstack1 vbp     vdda    vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; stack of 4, about 1.2 uA
-xnstack2  nstack2 vbp     nstack1 vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnstack3  nstack3 vbp     nstack2 vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnstack4  ncas    vbp     nstack3 vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xncas     ncas    ncas    vss     vss    sg13_hv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; long, leaves the return about 0.35 V
+xreturn      return   vbn      vss      vss  sg13_hv_nmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; 15 uA, matches the copies
+xreturncas   f        cascode  return   vss  sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; long, for the gain at f
+* return cascode bias
+xcascodediode cascode cascode  vss      vss  sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; long, leaves about 0.4 V on the return source
+xcascodefeed cascode  vbp      vdda     vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; about 1.5 uA, from vbp so the diode node carries no extra gate
 * offset servo
-xservostack1 servostack1 vbp     vdda    vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; stack of 5, about 1 uA
-xservostack2 servostack2 vbp     servostack1 vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xservostack3 servostack3 vbp     servostack2 vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xservostack4 servostack4 vbp     servostack3 vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xservostack5 servotail vbp     servostack4 vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xservof   servomirror f       servotail servotail sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 20 um2 for 2 mV sigma
-xservoref trim    ref     servotail servotail sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xservomirror servomirror servomirror vss     vss    sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u; long, for a small systematic offset
-xservoout trim    servomirror vss     vss    sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xhold1    vdda    trim    vdda    vdda   sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u         ; integrator, loop time constant about 1 us
-* trim must sit below the servo tail when att swings down, else the servo pair conducts backwards
-* and discharges the integrator. the long trim device keeps it low.
-xtrim     f       trim    vdda    vdda   sg13_hv_pmos w=2u l=18u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; about 4 uA, low gm
+xservotail   servotail vbp      vdda     vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; about 0.5 uA
+xservoref    leftcas  ref      servotail tail sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u       ; 10 um2 for 2 mV, well on the buffer's tail, which follows f
+xservof      rightcas f        servotail tail sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u      ; matches its twin
+xleftcas     left     vss      leftcas  tail sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; gate at vss, keeps the drain of the f side still
+xrightcas    right    vss      rightcas tail sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; matches its twin
+xleft        left     left     vss      vss  sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; long, so its mismatch reaches f divided by its overdrive
+xright       right    right    vss      vss  sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; matches its twin
+xtrimdown    trim     left     vss      vss  sg13_hv_nmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; a quarter, limits the slew after a clipped lobe
+xturn        turn     right    vss      vss  sg13_hv_nmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; a quarter, matches the trim's sink
+xturndiode   turn     turn     vdda     vdda sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; long, for a small mismatch at its current
+xtrimup      trim     turn     vdda     vdda sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; matches its diode
+* The servo capacitor goes to vdda, so at power-up the trim starts high and lifts f above att.
+xintegrator  vdda     trim     cap_cmim w=16u l=16u                                                            ; loop near 1 us
 * comparator
-xcomptail1 comptail vbp     vdda    vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; 10 uA
-xcomptail2 comptail vbp     vdda    vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcompf    compmirror f       comptail comptail sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; short, for gm over output cap
-xcompth   comp    th      comptail comptail sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcompmirror compmirror compmirror vss     vss    sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u; narrow, for a small output cap
-xcompout  comp    compmirror vss     vss    sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xcomptail    common   vbp      vdda     vdda sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 5 uA
+xcompth      thcas    th       common   common sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; 8 um2, 2.3 mV, wide for gm at its current, well on its source
+xcompf       fcas     f        common   common sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; matches its twin
+xthcascode   mirror   vss      thcas    common sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; gate at vss, keeps the pair's drains still
+xsensecas    sense    vss      fcas     common sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; matches its twin
+xmirror      mirror   mirror   vss      vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 8 um2 at half the pair's gm, 1.8 mV
+xmirrorout   sense    mirror   vss      vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; matches the mirror
 * gain stage
-xgain     gain    comp    vss     vss    sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u     ; as the comparator mirror at twice its current, so it switches just past balance
-xgainload1 gain    vbp     vdda    vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; 10 uA
-xgainload2 gain    vbp     vdda    vdda   sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsetinvn  setn    gain    vss     vss    sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsetinvp  setn    gain    vdda    vdda   sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* set gated by blk
-xsetn1    set     setn    vss     vss    sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsetn2    set     blk     vss     vss    sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsetp1    setp    setn    vdda    vdda   sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsetp2    set     blk     setp    vdda   sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* latch, reset dominant
-xclearn1  clear   set     vss     vss    sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xclearn2  clear   state   vss     vss    sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xclearp1  clearp  set     vdda    vdda   sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u         ; strong pull-up, so clear rises first at power-up
-xclearp2  clear   state   clearp  vdda   sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xstaten1  state   rst     vss     vss    sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstaten2  state   clear   vss     vss    sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstatep1  statep  rst     vdda    vdda   sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; weak pull-up, so the latch powers up cleared
-xstatep2  state   clear   statep  vdda   sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xclearcap vdda    clear   vdda    vdda   sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; holds clear with vdda at power-up
-xstatecap vss     state   vss     vss    sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; holds state low at power-up
+xgain        trip     sense    vss      vss  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; the mirror's w/l at its current, switches at its level
+xgainsource  trip     vbp      vdda     vdda sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 5 uA, only while tripped
+* set gate, trip is low while f is under th
+xpass        pass     trip     vdda     vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; wide, since two pmos are in series
+xsetp        set      blk      pass     vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; in series with the pass device
+xsettrip     set      trip     vss      vss  sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; small, the set gate drives only the latch
+xsetblk      set      blk      vss      vss  sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; small, the set gate drives only the latch
+* latch, inverse side
+xheld        held     state    vdda     vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; strong pull-up, so the latch powers up cleared
+xinversep    inverse  set      held     vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; in series with the held device
+xinversen    inverse  state    vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; half the pmos, for even edges
+xinverseset  inverse  set      vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; overrides the state side when set rises
+* latch, state side
+xhold        hold     rst      vdda     vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; weak pull-up, so the latch powers up cleared
+xstatep      state    inverse  hold     vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; long, in series with the weak pull-up
+xstaterst    state    rst      vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; short, so the reset wins over the latch
+xstaten      state    inverse  vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; holds the state low while cleared
 * output
-xstateinvn stateb  state   vss     vss    sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xstateinvp stateb  state   vdda    vdda   sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xoutn     out     stateb  vss     vss    sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; drives 50 fF
-xoutp     out     stateb  vdda    vdda   sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdrivep      drive    state    vdda     vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; small, drives only the output stage
+xdriven      drive    state    vss      vss  sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; small, drives only the output stage
+xoutp        out      drive    vdda     vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; 50 fF in about 1 ns
+xoutn        out      drive    vss      vss  sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; half the pmos, for even edges
 * estimated wire loads
-cwiref    f       vss     2f
-cwireatt  att     vss     2f
-cwired    d       vss     1f
-cwirecompmirror compmirror vss 2f
-cwirecomp comp vss 2f
-cwiregain gain vss 2f
-cwiresetn setn vss 2f
-cwireset set vss 2f
-cwiresetp setp vss 2f
-cwireclear clear vss 2f
-cwireclearp clearp vss 2f
-cwirestate state vss 2f
-cwirestatep statep vss 2f
-cwirestateb stateb vss 2f
-* the well entries stand for the floating wells of the input pairs
-cwelltail tail    vss     10f
-cwellservo servotail vss  10f
-cwellcomp comptail vss    10f
+cwiref       f        vss      3f
+cwired       d        vss      1f
+cwirecopygate copygate vss     1f
+cwiretail    tail     vss      1f
+cwirecommon  common   vss      1f
+cwiresense   sense    vss      1f
+cwiremirror  mirror   vss      2f
+cwiretrip    trip     vss      2f
+cwirepass    pass     vss      2f
+cwireset     set      vss      2f
+cwireheld    held     vss      2f
+cwireinverse inverse  vss      2f
+cwirehold    hold     vss      2f
+cwirestate   state    vss      2f
+cwiredrive   drive    vss      2f
+* the well entries stand for the n-wells of the pairs, the servo's on the buffer's tail
+cwelltail    tail     vss      15f
+cwellcommon  common   vss      5f
 .ends ubit

@@ -1,0 +1,121 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import netlists  # noqa: E402
+import stimuli  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+RESTING = {"v(vdda)": 3.3, "v(att)": 1.6, "v(xatt.b)": 1.7, "v(xatt.gaten)": 0.1, "v(xatt.gatep)": 3.2}
+
+
+def stress_folder(folder, scale=1.0, bumps=(), drop=()):
+    """A run folder as signoff leaves it: the extracted cell, the deck, and a wave whose rail rings with the
+    overstress bench's events times scale, with nets held at rest except for the given (net, volts, time) bumps."""
+    shutil.copy(CASES / "att_extracted.spice", folder / "cells.spice")
+    shutil.copy(CASES / "att_stress_run.sp", folder / "run.sp")
+    bench = stimuli.bench("overstress")
+    time = np.arange(0, bench.stop, 0.5e-9)
+    omega = 2 * math.pi * stimuli.RING_HZ
+    wave = {"v(rail)": np.full_like(time, 3.3)}
+    for index, slot in measure.ring_slots(bench):
+        local = time - bench.start(index)
+        inside = (local >= 0) & (local < stimuli.PERIOD)
+        amplitude = scale * slot.excursion / stimuli.PEAK_FACTOR
+        wave["v(rail)"][inside] += amplitude * np.sin(omega * local[inside]) * np.exp(-local[inside] / stimuli.RING_DECAY)
+    for net, value in RESTING.items():
+        wave[net] = np.full_like(time, value)
+    for net, value, when in bumps:
+        wave[net][np.argmin(abs(time - when))] = value
+    names = [n for n in wave if n not in drop]
+    rows = np.column_stack([time] + [wave[n] for n in names])
+    lines = [" time " + " ".join(names)] + [" " + " ".join(f"{v:.9g}" for v in row) for row in rows]
+    (folder / "stress.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def extracted_devices():
+    text = (CASES / "att_extracted.spice").read_text() + (CASES / "att_stress_run.sp").read_text()
+    return netlists.chip_devices(text, "xatt")
+
+
+def test_devices_are_found_by_their_nets_after_extraction():
+    chosen = {d.path for d in netlists.stressed(extracted_devices(), measure.ATT_STRESS_NETS)}
+    assert chosen == {"xatt.x1", "xatt.x2", "xatt.x3", "xatt.x4"}
+
+
+def test_the_bits_on_att_are_not_the_attenuators():
+    assert all(d.path.startswith("xatt.") for d in extracted_devices())
+
+
+def test_largest_stress_is_the_worst_pair_of_terminals(tmp_path, capsys):
+    folder = stress_folder(tmp_path, bumps=[("v(xatt.gaten)", 3.65, 3.0e-6), ("v(att)", -0.3, 1.0e-6)])
+    assert measure.run("att_stress", folder)["vmax_v"] == pytest.approx(3.65, abs=1e-6)
+    assert "largest stress is on xatt.x1" in capsys.readouterr().out
+
+
+def test_the_other_device_wins_when_its_stress_is_larger(tmp_path, capsys):
+    folder = stress_folder(tmp_path, bumps=[("v(xatt.gaten)", 3.55, 3.0e-6), ("v(att)", -0.3, 1.0e-6)])
+    assert measure.run("att_stress", folder)["vmax_v"] == pytest.approx(3.6, abs=1e-6)
+    assert "largest stress is on xatt.x1" not in capsys.readouterr().out
+
+
+def test_every_event_reaches_the_pin(tmp_path, capsys):
+    stress_folder(tmp_path)
+    measure.run("att_stress", tmp_path)
+    excursions = [line.split()[-2] for line in capsys.readouterr().out.splitlines() if line.startswith("event")]
+    assert excursions == ["2.500"] * 4
+
+
+@pytest.mark.parametrize("scale", [0.5, -1.0, 1.2])
+def test_events_of_the_wrong_size_or_sign_fail(tmp_path, scale):
+    stress_folder(tmp_path, scale=scale)
+    with pytest.raises(measure.MeasureError):
+        measure.run("att_stress", tmp_path)
+
+
+def test_a_missing_terminal_fails(tmp_path):
+    stress_folder(tmp_path, drop=("v(xatt.gatep)",))
+    with pytest.raises(measure.MeasureError):
+        measure.run("att_stress", tmp_path)
+
+
+def test_a_netlist_without_the_attenuators_devices_fails(tmp_path):
+    stress_folder(tmp_path)
+    cells = (tmp_path / "cells.spice").read_text().splitlines()
+    (tmp_path / "cells.spice").write_text("\n".join(line for line in cells if not line.startswith("X")))
+    with pytest.raises(measure.MeasureError):
+        measure.run("att_stress", tmp_path)
+
+
+def test_a_garbled_netlist_fails(tmp_path):
+    stress_folder(tmp_path)
+    (tmp_path / "cells.spice").write_text((CASES / "att_extracted.spice").read_text().replace(".ends", ""))
+    with pytest.raises(measure.MeasureError):
+        measure.run("att_stress", tmp_path)
+
+
+def test_missing_files_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "att_stress"]) == 1
+    stress_folder(tmp_path)
+    (tmp_path / "stress.txt").unlink()
+    assert measure.main(["measure.py", "att_stress"]) == 1
+
+
+def test_the_deck_writes_every_terminal_of_the_schematics_stressed_devices():
+    text = (ROOT / "netlist" / "att.sp").read_text() + "\nxatt rail att vmid sel vbn vdda 0 att\n"
+    devices = netlists.stressed(netlists.chip_devices(text, "xatt"), measure.ATT_STRESS_NETS)
+    assert devices
+    deck = (ROOT / "benches" / "att_stress.sp").read_text().lower().splitlines()
+    written = next(line for line in deck if line.startswith("wrdata stress.txt")).split()
+    for device in devices:
+        for net in device.nets:
+            assert net == netlists.GROUND or f"v({net})" in written, f"{device.path} on {net}"

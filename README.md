@@ -85,15 +85,20 @@ Only CLR and the power-on hold clear the codes. A RANGE edge blocks the latches'
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and
-`signoff`, the project's sign-off tool. Only a `SIGNOFF PASS` verdict of `signoff run` is signed off.
+The project needs ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its
+venv module, and `signoff`, the project's sign-off tool. Only a `SIGNOFF PASS` verdict of `signoff run` is
+signed off. `make setup` builds a virtual environment under build/ with NumPy, pytest, gdstk and matplotlib,
+and every Python step runs from it.
 
 | Command | What it does |
 |---|---|
-| `make setup && make demo` | installs the Python packages, then runs the whole circuit through a fixed event sequence at typical and prints the codes of every event |
-| `make test` | the tests of the benches' measurement code |
+| `make setup && make demo` | builds the environment, then runs the whole circuit through a fixed event sequence at typical and prints the codes of every event |
+| `make test` | the tests of the measurements and of the rule script |
+| `make layout` | draws att and obit into build/layout/ from the kit's PCells |
+| `make rules` | measures LU.b and the wide-metal spacing rules on both layouts with the project's own script |
 | `make bench BENCH=latency CORNER=slow` | one bench at one corner |
-| `make signoff` | every check of the specification, as CI runs it |
+| `make signoff` | every check of the whole circuit, as CI runs it (CI also runs signoff/att.toml and signoff/obit.toml) |
+| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside CI |
 | `make stimuli` | rewrites the generated stimulus and probe files after a table or netlist changes |
 
 ## Files
@@ -101,9 +106,10 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 wit
 | Folder | Content |
 |---|---|
 | netlist | one subcircuit a file (att, bias, ctrl, obit, ubit) and the top, ledgewatch.sp |
-| benches | the ngspice decks, their shared parts in lib, the event tables (stimuli.py) and the measurements (measure.py, netlists.py) |
-| signoff | the configuration, its copy of the locked limits, and the pending list |
-| tests | pytest tests of the measurements, their cases, and the planted faults |
-| doc | the design review and the design failures |
+| benches | the ngspice decks, their shared parts in lib, the event tables (stimuli.py), the measurements (measure.py, netlists.py) and the crossing configuration |
+| layout | one gdstk script a drawn block, the plot script and the rule script |
+| signoff | the configurations of the whole circuit and of the drawn blocks, their copies of the locked limits, and the pending list |
+| tests | pytest tests of the measurements and the rule script, their cases, and the planted faults |
+| doc | the design review, the design failures and the layout plots |
 
 What is not built or not met yet is listed in `signoff/pending`, which CI prints.
