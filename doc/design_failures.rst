@@ -122,11 +122,17 @@ Simulator stops after the pin damping
       * - 1, 2 and 5 ns, reltol=1e-4
         - all three completed with 41,000 to 47,000 timepoints and every code equal, at 1.7 times the CPU time
 
-   Tighter tolerances completed five of seven runs, but trtol=2 stopped where trtol=1 and trtol=3 both
-   completed, so no setting was shown to remove the stops. The only one that completed every time
-   (reltol=1e-4) costs 1.7 times the CPU time, which CI cannot hold. The stops point at the
-   truncation-error control accepting a step across which an undershoot comparator changes state. The
-   1 ns step limit stays, and so does R_in at the pin. Runs that still stop are listed in signoff/pending.
+   Tighter tolerances completed five of seven runs, and trtol=2 stopped where trtol=1 and trtol=3 both
+   completed. The stops point at the truncation-error control accepting a step across which an undershoot
+   comparator changes state, after which no step finds a solution. With the redesigned bits, nominal trains
+   at typical with trtol=1 and a 5 ns step limit completed the fine and coarse undershoot trains that had
+   stopped at the 1 ns limit, and so did reltol=1e-4, while trtol=3 stopped at 7.01 us. The trip and bubble
+   trains therefore run with trtol=1 and a 5 ns step limit, at about 1.6 times the CPU time of the 1 ns
+   limit. On the first circuit's sample 4 all 60 codes agreed with the 1 ns run. With the redesigned bits
+   the 56 fine undershoot events that both runs reached agreed, and of 40 coarse undershoot events one
+   differed (1.260 V, bit 2), where trtol=1 and reltol=1e-4 agreed with each other. Both of those coarse
+   runs stopped 2 ns before the end, where the slot counter wraps, so a run now ends at its last clear.
+   The shorter benches keep the 1 ns limit. R_in stays at the pin.
 
 Shorter slots
    A slot of 225 ns, where the ringing has fallen to 1.1 percent and its phase is again at a zero, was run

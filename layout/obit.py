@@ -336,6 +336,9 @@ for stubs, tracks in channels:
             via("via3", trunks[net], y, trunks[net] + 0.3, y + 0.3)
             spans.setdefault(net, []).append(y)
         box("metal3", low, y, high, y + 0.3)
+        # inner nets are named in text, so the extracted netlist keeps the names that the benches probe
+        if net not in PORTS:
+            top.add(gdstk.Label(net, (snap(low + 0.15), snap(y + 0.15)), layer=30, texttype=25))
 
 
 def pad(trunk, y):

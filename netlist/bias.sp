@@ -54,25 +54,25 @@ xlowercascode thu3 ncasc nlower vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=2
 
 * upper ladder
 * one sheet and width for every segment and the reference resistor, so the taps follow VREF alone
-xupper3 tho3 tho2 vss rppd w=1u l={lo3}
-xupper2 tho2 tho1 vss rppd w=1u l={lo2}
-xupper1 tho1 tho0 vss rppd w=1u l={lo1}
-xupper0 tho0 vmid vss rppd w=1u l={lo0}
+xupper3 tho3 tho2 vss rppd w=1u l={lo3}       ; length set by the tap centring
+xupper2 tho2 tho1 vss rppd w=1u l={lo2}       ; length set by the tap centring
+xupper1 tho1 tho0 vss rppd w=1u l={lo1}       ; length set by the tap centring
+xupper0 tho0 vmid vss rppd w=1u l={lo0}       ; length set by the tap centring
 * lower ladder
-xlower0 vmid thu0 vss rppd w=1u l={lu0}
-xlower1 thu0 thu1 vss rppd w=1u l={lu1}
-xlower2 thu1 thu2 vss rppd w=1u l={lu2}
-xlower3 thu2 thu3 vss rppd w=1u l={lu3}
+xlower0 vmid thu0 vss rppd w=1u l={lu0}       ; length set by the tap centring
+xlower1 thu0 thu1 vss rppd w=1u l={lu1}       ; length set by the tap centring
+xlower2 thu1 thu2 vss rppd w=1u l={lu2}       ; length set by the tap centring
+xlower3 thu2 thu3 vss rppd w=1u l={lu3}       ; length set by the tap centring
 
 * mid-supply divider
 xdividertop vdda upperhalf vss rppd w=0.5u l=333u                                                  ; 4.8 uA, 170 kOhm source
 xdividerupper upperhalf vmid vss rppd w=0.5u l=333u                                                ; equal halves, so vmid is vdda/2
 xdividerlower vmid kick vss rppd w=0.5u l=222u                                                     ; with the bottom part, puts kick at vdda/3 for the start-up
-xdividerbottom kick vss vss rppd w=0.5u l=444u
+xdividerbottom kick vss vss rppd w=0.5u l=444u                                                   ; twice the lower part
 xmidcap1 vmid vss cap_cmim w=42u l=42u                                                             ; four of 2.6 pF, 1.8 us with the divider
-xmidcap2 vmid vss cap_cmim w=42u l=42u
-xmidcap3 vmid vss cap_cmim w=42u l=42u
-xmidcap4 vmid vss cap_cmim w=42u l=42u
+xmidcap2 vmid vss cap_cmim w=42u l=42u                                                             ; as the first
+xmidcap3 vmid vss cap_cmim w=42u l=42u                                                             ; as the first
+xmidcap4 vmid vss cap_cmim w=42u l=42u                                                             ; as the first
 
 * supply decoupling
 * latch and comparator edges draw mA for a ns through the supply's 1 Ohm, so the macro carries its own charge

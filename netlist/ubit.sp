@@ -52,6 +52,9 @@ xcompth      thcas    th       common   common sg13_hv_pmos w=8u l=1u as=2.72p a
 xcompf       fcas     f        common   common sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; matches its twin
 xthcascode   mirror   vss      thcas    common sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; gate at vss, keeps the pair's drains still
 xsensecas    sense    vss      fcas     common sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; matches its twin
+* At idle the f side is off, and at -40 C its cascode's source would float on leakage alone, so both sides carry a small bleed.
+xthbleed     thcas    vbp      vdda     vdda sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; long, about 40 nA, keeps the cascode conducting while its input is off
+xfbleed      fcas     vbp      vdda     vdda sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; matches its twin, so the mirror stays balanced
 xmirror      mirror   mirror   vss      vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 8 um2 at half the pair's gm, 1.8 mV
 xmirrorout   sense    mirror   vss      vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; matches the mirror
 * gain stage
