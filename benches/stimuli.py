@@ -71,16 +71,13 @@ def train(polarity, coarse, minimum, maximum, gaps=()):
     return [Slot(excursion=polarity * v, kind="ring", coarse=coarse) for v in values]
 
 
-# The long trains take a tight truncation-error tolerance and a 5 ns step limit. At the default trtol of 7 a
-# step across which an undershoot comparator switched was accepted and the next one found no solution.
-TRAIN_STEP = dict(max_step=5e-9, trtol=1.0)
 
 
 def trip_bench(name, polarity, coarse):
     scale = 2.0 if coarse else 1.0
     # the gap between bit 1's window and bit 2's holds no row
     slots = train(polarity, coarse, 0.1875 * scale, 1.2 * scale, gaps=[(0.3125 * scale, 0.4 * scale)])
-    return Bench(name, slots, **TRAIN_STEP)
+    return Bench(name, slots)
 
 
 def with_range(coarse, clear=True):
@@ -109,7 +106,7 @@ def bubble_bench():
             for step in range(16):
                 value = 0.15 * scale * (1.4 / 0.15) ** (step / 15)
                 slots.append(Slot(excursion=polarity * value, kind="ring", coarse=coarse))
-    return Bench("bubble", slots, **TRAIN_STEP)
+    return Bench("bubble", slots)
 
 
 def ripple_bench():

@@ -123,16 +123,19 @@ Simulator stops after the pin damping
         - all three completed with 41,000 to 47,000 timepoints and every code equal, at 1.7 times the CPU time
 
    Tighter tolerances completed five of seven runs, and trtol=2 stopped where trtol=1 and trtol=3 both
-   completed. The stops point at the truncation-error control accepting a step across which an undershoot
-   comparator changes state, after which no step finds a solution. With the redesigned bits, nominal trains
+   completed. Every stop falls where an undershoot comparator changes state, and tighter truncation-error
+   control makes the stops rarer without removing them. With the redesigned bits, nominal trains
    at typical with trtol=1 and a 5 ns step limit completed the fine and coarse undershoot trains that had
-   stopped at the 1 ns limit, and so did reltol=1e-4, while trtol=3 stopped at 7.01 us. The trip and bubble
-   trains therefore run with trtol=1 and a 5 ns step limit, at about 1.6 times the CPU time of the 1 ns
-   limit. On the first circuit's sample 4 all 60 codes agreed with the 1 ns run. With the redesigned bits
-   the 56 fine undershoot events that both runs reached agreed, and of 40 coarse undershoot events one
-   differed (1.260 V, bit 2), where trtol=1 and reltol=1e-4 agreed with each other. Both of those coarse
-   runs stopped 2 ns before the end, where the slot counter wraps, so a run now ends at its last clear.
-   The shorter benches keep the 1 ns limit. R_in stays at the pin.
+   stopped at the 1 ns limit, and so did reltol=1e-4, while trtol=3 stopped at 7.01 us. On the first
+   circuit's sample 4 all 60 codes at trtol=1 agreed with the 1 ns run. With the redesigned bits the 56
+   fine undershoot events that both runs reached agreed, and of 40 coarse undershoot events one differed
+   (1.260 V, bit 2), where trtol=1 and reltol=1e-4 agreed with each other. Both of those coarse runs stopped
+   2 ns before the end, where the slot counter wraps, so a run now ends at its last clear.
+
+   A run of CI with trtol=1 and a 5 ns limit on the trip and bubble trains was ended after 29 minutes. Three of the first 16 trains had stopped all the same (fine overshoot slow sample 1, fine
+   undershoot typical samples 2 and 4), and a train took about 14.5 minutes with eight at once, which puts
+   CI past 120 minutes. Every train therefore runs at the 1 ns limit and the default trtol, and the runs
+   that stop are listed in signoff/pending. R_in stays at the pin.
 
 Shorter slots
    A slot of 225 ns, where the ringing has fallen to 1.1 percent and its phase is again at a zero, was run
@@ -153,3 +156,57 @@ Trip points after the bit redesign
    straight line through tap voltage against trip gave 0.369 V/V and -20 mV for overshoot and 0.380 V/V and
    -29 mV for undershoot, and the ladder segments were cut to put the lines' trips at the nominal values.
    The coarse trips were twice the fine ones within 3 percent, so C3 kept its size.
+
+Overshoot buffer pair in triode
+   With a 1u/2u diode setting the cascode gate, the buffer pair's drains sat 0.05 V above the tail and A0
+   was 16. A 1u/20u diode leaves 0.35 V at typical and 0.27 V at slow.
+
+Wide current sources in obit
+   A single 14u/1u tail device carried 5.8 times the core device's current at typical and 5.1 at slow, so
+   gm stopped tracking the core and tau reached 1.81 ns at slow. Fingers of the core's 2u/1u device scale
+   exactly, and every source in both bits is now built from them.
+
+Return source in triode in obit
+   A long cascode-bias sink left 0.11 V across the return source, which then gave 9.5 uA, and the servo
+   saturated at -4.5 mV. A 1u/0.5u sink of 2 uA fixed it.
+
+Servo residual
+   Quarter mirrors of 4 um2 in the overshoot servo gave a residual with a sigma of 9.2 mV over eight
+   samples, and short mirrors in the undershoot servo 6.8 mV with 3.3 mV of systematic offset. Long mirrors
+   brought both to about 2.6 mV, still over the budget's 2 mV.
+
+Comparator kickback into the overshoot filter
+   A 10 uA comparator tail raised bit 1's loss to 3.5 percent at typical, against 2.0 percent at 5 uA. The
+   tail is 5 uA and the cascodes are short, which keeps gm over C near 5e9 per second.
+
+Undershoot cascode bias
+   With the bottom cascode's gate on the buffer tail the cascode sat in triode and A0 was 59. The gate now
+   takes the return source's fixed cascode bias, from a 1u/30u diode, since a feed from VBP cut the
+   current and raised tau by 23 percent.
+
+Undershoot filter loss from the copy's lag
+   The copy current lagged the capacitor's at about 125 MHz, because the copy cascodes' gates hung behind
+   the diode, and the loss was 3.94 percent at slow. A separate bias for the copy cascodes brought it to
+   3.36 percent, and a smaller capacitor to 2.97 percent. Widening the diode and changing N did not help.
+
+No operating point at the slow corner
+   With the redesigned undershoot comparator, gmin stepping, source stepping and the transient operating
+   point all failed at slow. At idle every undershoot tap sits below F, so the F-side input is off, and the
+   node between it and its cascode, whose gate is at VSS, was held only by leakage, femtoamps at -40 C. Two
+   matched 1u/40u PMOS bleeds from VBP feed both cascodes' sources, 34 nA at slow, and the operating point
+   now converges at every corner and at both crossing corners tried. A 68 nA bleed also fixed it, but the
+   slow latency run then stopped at the attenuator. The overshoot comparator has the same structure with
+   an NMOS pair and has converged in every run so far.
+
+Inner nets of the drawn overshoot bit
+   The overstress bench probes the inner nets of every bit by their schematic names, and the extracted obit
+   named the two copies' nets net_4_23_49_55 and net_9_09_49_55, so the run failed. Every inner net's
+   track now carries a text label with its name.
+
+Drawn overshoot bit too slow to set
+   With obit's extraction in the whole circuit no overshoot bit set in the function bench at typical
+   (40 wrong bits), although DRC, LVS and the obit_filter row passed. The layout gives every net its own
+   Metal3 track and Metal4 trunk, which put 52 fF on the comparator's output node, 54 fF on its mirror and
+   40 fF on the gain stage's node, where the schematic estimated 2 fF, so the first stage no longer follows
+   a 20 MHz peak. The comparator and latch must be drawn with short local wiring. Until then the whole
+   circuit simulates obit's schematic.

@@ -133,3 +133,28 @@ the schematic unless it says extracted, and from the run that the last column na
      - minor
      - R_in is 100 Ohm, Q near 1.2, under 0.01 percent of loss at 20 MHz.
      - the trip rows, whose excursion is measured at the pin ahead of R_in
+
+Figures behind the covering runs of the second table, each from the schematic at typical unless it says
+otherwise:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run
+     - Result
+   * - filter bench, filter capacitor's area scaled by 1.21 (signoff sim filter)
+     - obit's tau moved from 1.274 to 1.439 ns (13.0 percent), ubit's from 1.118 to 1.276 ns
+       (14.1 percent), so (N+1)C is about 62 and 67 percent of the capacitance at F
+   * - offset_obit, eight mismatch samples
+     - -1.97, -4.60, 6.35, -3.40, 0.13, 0.10, 0.65 and 3.35 mV, a sigma of 3.56 mV against 3.05 mV from
+       the kit's Avt
+   * - offset_ubit, eight mismatch samples
+     - 0.10, -0.44, 6.55, 0.81, -1.23, -0.78, 3.46 and -1.94 mV, a sigma of 2.84 mV against 2.9 mV from
+       the kit's Avt
+   * - att_stress of signoff/att.toml, extracted att
+     - 3.254 V at tt, 2.972 V at slow and 3.495 V at fast
+   * - obit_filter of signoff/obit.toml, extracted obit
+     - 1.384 percent at tt, 2.247 at slow and 1.004 at fast
+   * - stability at the crossings ff 3.0 V 125 C and ss 3.6 V 125 C
+     - every margin 79 deg or more at both

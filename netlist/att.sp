@@ -40,10 +40,10 @@ xholdhigh vss gatehigh vss vss sg13_hv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.68
 xholdlow vdda gatelow vdda vdda sg13_hv_pmos w=20u l=20u as=6.8p ad=6.8p ps=40.68u pd=40.68u    ; 1.9 pF, as the high rail
 
 * switch drivers
-xinvn1 gatep sel gatelow vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; 0.27 pF gate in about 2 ns
-xinvp1 gatep sel vdda vdda sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; twice the nmos for equal edges
-xinvn2 gaten gatep vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; drives the nmos gate, 0.27 pF
-xinvp2 gaten gatep gatehigh vdda sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; twice the nmos for equal edges
+xgatepdown gatep sel gatelow vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; 0.27 pF gate in about 2 ns
+xgatepup gatep sel vdda vdda sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; twice the nmos for equal edges
+xgatendown gaten gatep vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; drives the nmos gate, 0.27 pF
+xgatenup gaten gatep gatehigh vdda sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; twice the nmos for equal edges
 
 * clamp
 xclampn att vss vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; off inside the rails, so it adds only junction capacitance

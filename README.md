@@ -10,14 +10,19 @@ Each bit filters the attenuated rail through a current-mirror filter capacitor. 
 output of a unity-gain buffer returns its current through a diode, and a copy of that diode draws N times
 as much from the same node, so the node sees (N+1) times the capacitor. The buffer's gm comes from a
 constant-gm core, so the time constant spreads mainly with the capacitor and the core's resistor. The
-filter bench of the CI run below gives 1.65 ns at typical on the schematic. The filter passes the 20 MHz ringing and rejects a 0.5 ns spike.
+buffer's drains and the comparator's are cascoded, so that (N+1)C is about two thirds of the capacitance
+at the filter node. An offset servo with a time constant near 2 us holds the filter node on ATT. The
+filter passes the 20 MHz ringing and rejects a 0.5 ns spike.
+
+The attenuator and one overshoot bit are drawn (layout/), and the whole circuit simulates the drawn
+attenuator's extraction. The plots are doc/att_layout.png and doc/obit_layout.png.
 
 ```
- RAIL --C1--+-- ATT --+----------------- 4 x obit (nmos input) ---- OVER[3:0]
-            C2  switch-C3(B)               filter, servo, comparator, latch
-            |    |   R_bias, R_keep to VMID
-           VSS  SEL  clamp     +---------- 4 x ubit (pmos input) ---- UNDER[3:0]
- VREF -- bias: reference loop, ladders about VMID (THO, THU), constant-gm core (VBN, VBP)
+ RAIL --R_in--C1--+-- ATT --+------------ 4 x obit (nmos input) ---- OVER[3:0]
+                  C2  switch-C3(B)          filter, servo, comparator, latch
+                  |    |   R_bias, R_keep to VMID
+                 VSS  SEL  clamp  +------- 4 x ubit (pmos input) ---- UNDER[3:0]
+ VREF -- bias: reference loop, ladders about VMID (THO, THU), constant-gm core (VBN, VBP), VDDA decoupling
  CLR, RANGE, power-on hold -- ctrl -- RST (clear), BLK (set hold after a range edge), SEL
 ```
 
