@@ -132,10 +132,11 @@ Simulator stops after the pin damping
    (1.260 V, bit 2), where trtol=1 and reltol=1e-4 agreed with each other. Both of those coarse runs stopped
    2 ns before the end, where the slot counter wraps, so a run now ends at its last clear.
 
-   A run of CI with trtol=1 and a 5 ns limit on the trip and bubble trains was ended after 29 minutes. Three of the first 16 trains had stopped all the same (fine overshoot slow sample 1, fine
-   undershoot typical samples 2 and 4), and a train took about 14.5 minutes with eight at once, which puts
-   CI past 120 minutes. Every train therefore runs at the 1 ns limit and the default trtol, and the runs
-   that stop are listed in signoff/pending. R_in stays at the pin.
+   A run of CI with trtol=1 and a 5 ns limit on the trip and bubble trains was ended after 29 minutes. Three
+   of the first 16 trains had stopped all the same (fine overshoot slow sample 1, fine undershoot typical
+   samples 2 and 4), and a train took about 14.5 minutes with eight at once, which puts CI past 120 minutes.
+   Every train therefore runs at the 1 ns limit and the default trtol, and the runs that stop are listed in
+   signoff/pending. R_in stays at the pin.
 
 Shorter slots
    A slot of 225 ns, where the ringing has fallen to 1.1 percent and its phase is again at a zero, was run

@@ -152,9 +152,9 @@ otherwise:
    * - offset_ubit, eight mismatch samples
      - 0.10, -0.44, 6.55, 0.81, -1.23, -0.78, 3.46 and -1.94 mV, a sigma of 2.84 mV against 2.9 mV from
        the kit's Avt
-   * - att_stress of signoff/att.toml, extracted att
-     - 3.254 V at tt, 2.972 V at slow and 3.495 V at fast
-   * - obit_filter of signoff/obit.toml, extracted obit
-     - 1.384 percent at tt, 2.247 at slow and 1.004 at fast
+   * - att_stress of signoff/att.toml, extracted att, CI run of commit 5390a1d
+     - 2.972 to 3.495 V over the three corners, the largest at fast
+   * - obit_filter of signoff/obit.toml, extracted obit, CI run of commit 5390a1d
+     - 0.824 to 2.052 percent over the three corners, the largest at slow
    * - stability at the crossings ff 3.0 V 125 C and ss 3.6 V 125 C
      - every margin 79 deg or more at both

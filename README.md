@@ -28,7 +28,13 @@ attenuator's extraction. The plots are doc/att_layout.png and doc/obit_layout.pn
 
 ## Results
 
-The table is spec/table.md of one run of `.ci/run` in a clean clone of commit 71a9d98, which took 59 minutes on 8 cores. Every figure comes from the schematic with junction areas and estimated wire loads, and no layout exists yet. A trip row reads "not measured" where ngspice stopped in some of its mismatch runs, and `signoff/pending` gives the figures of the runs that finished. The verdict of that run is not a sign-off.
+The tables are spec/table.md of the three configurations in one run of `.ci/run` in a clean clone of commit
+5390a1d, which took 61 minutes on 8 cores. In the whole circuit the attenuator is simulated from its
+extracted layout and every other block from its schematic with junction areas (obit's schematic without
+wire loads, see `signoff/pending`), so the table's "on the schematic" means partly extracted. The drawn
+blocks' own rows are on their extracted layouts. A trip row reads "not measured" where ngspice stopped in
+some of its mismatch runs, and `signoff/pending` gives the figures of the runs that finished. The verdict
+of that run is not a sign-off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,23 +60,35 @@ The table is spec/table.md of one run of `.ci/run` in a clean clone of commit 71
 | fine range, undershoot bit 2 within 10 percent | at least 0.45, at most 0.55 |  | V |  |  |  | not measured (stretch) |
 | fine range, undershoot bit 3 within 10 percent | at least 0.675, at most 0.825 |  | V |  |  |  | not measured (stretch) |
 | fine range, undershoot bit 4 within 10 percent | at least 0.9, at most 1.1 |  | V |  |  |  | not measured (stretch) |
-| latch time after the first peak, latest bit, events of 1.3 times each nominal trip in both ranges | at least -30, at most 30 | 4.8972 | ns | slow | 3.6083 | 4.8972 | met on the schematic |
+| latch time after the first peak, latest bit, events of 1.3 times each nominal trip in both ranges | at least -30, at most 30 | 5.1989 | ns | fast | 4.6818 | 5.1989 | met on the schematic |
 | bits set by 100 mV (amplitude) of 1 MHz ripple on the rail, both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| bits set by a 10 us joint ramp of VDDA and the rail with CLR released | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| leading-polarity bits set by 1.3 V events of each polarity after the power-up ramp | at least 8, at most 8 | 8 |  | tt | 8 | 8 | met on the schematic |
+| bits set by a 10 us joint ramp of VDDA and the rail with CLR released | at most 0 |  |  |  |  |  | not measured |
+| leading-polarity bits set by 1.3 V events of each polarity after the power-up ramp | at least 8, at most 8 |  |  |  |  |  | not measured |
 | bits at or above bit k set by one 0.5 ns spike of 1.5 times bit k's nominal trip | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | codes that are not thermometer codes, 16 amplitude steps per polarity and range | at most 0 |  |  |  |  |  | not measured |
-| largest voltage between two terminals of any transistor on ATT, the range switch node or a filter node, 2.5 V excursions of either polarity in both ranges | at most 3.6 | 3.6164 | V | fast | 3.0201 | 3.6164 | missed on the schematic |
-| loss of the 20 MHz peak through the mirror filter | at most 3 | 4.375 | % | slow | 1.4601 | 4.375 | missed on the schematic |
-| phase margin of the reference loop | at least 45 | 80.234 | deg | fast | 80.234 | 83.511 | met on the schematic |
-| phase margin of the overshoot mirror filter | at least 45 | 88.259 | deg | slow | 88.259 | 92.583 | met on the schematic |
-| phase margin of the undershoot mirror filter | at least 45 | 113.75 | deg | fast | 113.75 | 116.17 | met on the schematic |
-| phase margin of the overshoot filter's offset servo | at least 45 | 89.218 | deg | slow | 89.218 | 89.325 | met on the schematic |
-| phase margin of the undershoot filter's offset servo | at least 45 | 88.867 | deg | slow | 88.867 | 95.597 | met on the schematic |
-| VDDA current, idle, from a transient | at most 0.8 | 0.44208 | mA | tt | 0.44208 | 0.44208 | met on the schematic |
+| largest voltage between two terminals of any transistor on ATT, the range switch node or a filter node, 2.5 V excursions of either polarity in both ranges | at most 3.6 | 3.5351 | V | fast | 2.9868 | 3.5351 | met on the schematic |
+| loss of the 20 MHz peak through the mirror filter | at most 3 | 3.3897 | % | slow | 3.2638 | 3.3897 | missed on the schematic |
+| phase margin of the reference loop | at least 45 | 80.233 | deg | fast | 80.233 | 83.511 | met on the schematic |
+| phase margin of the overshoot mirror filter | at least 45 | 87.371 | deg | fast | 87.371 | 88.379 | met on the schematic |
+| phase margin of the undershoot mirror filter | at least 45 | 91.6 | deg | fast | 91.6 | 96.432 | met on the schematic |
+| phase margin of the overshoot filter's offset servo | at least 45 | 79.254 | deg | fast | 79.254 | 80.094 | met on the schematic |
+| phase margin of the undershoot filter's offset servo | at least 45 | 81.071 | deg | fast | 81.071 | 83.313 | met on the schematic |
+| VDDA current, idle, from a transient | at most 0.8 | 0.58267 | mA | tt | 0.58267 | 0.58267 | met on the schematic |
 | wrong code bits over a fixed event sequence in both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | wrong code bits over a fixed event sequence in both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | largest difference between the model's and the transistors' fine-range trip points | at most 10 |  | % |  |  |  | not measured |
+
+The drawn attenuator (signoff/att.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| largest voltage between two terminals of any transistor on ATT or B of the drawn attenuator, 2.5 V excursions of either polarity in both ranges | at most 3.6 | 3.4953 | V | fast | 2.9721 | 3.4953 | met |
+
+The drawn overshoot bit (signoff/obit.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| loss of the 20 MHz first peak through the mirror filter of the drawn overshoot bit | at most 3 | 2.052 | % | slow | 0.82413 | 2.052 | met |
 
 ## Pins
 
