@@ -158,3 +158,43 @@ otherwise:
      - 0.824 to 2.052 percent over the three corners, the largest at slow
    * - stability at the crossings ff 3.0 V 125 C and ss 3.6 V 125 C
      - every margin 79 deg or more at both
+
+The shortest bench of each block was run once, outside CI, at the crossings of the specification's ranges
+beyond the three signed-off corners (`make crossings`, benches/crossings.toml, schematic of every block):
+fast_low (ff, 3.0 V, 125 C), slow_high (ss, 3.6 V, 125 C), slow_fast_passives (ss, 3.0 V, -40 C, resistors
+and capacitors bcs) and fast_slow_passives (ff, 3.6 V, 125 C, resistors and capacitors wcs). The slow corner
+itself (ss, 3.0 V, -40 C) is one of CI's corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Bench
+     - fast_low
+     - slow_high
+     - slow_fast_passives
+     - fast_slow_passives
+   * - stability, smallest margin
+     - 79 deg or more
+     - 79 deg or more
+     - 78.3 deg
+     - 79 deg or more
+   * - filter, loss_pct (limit 3)
+     - 3.63
+     - 3.90
+     - 3.09
+     - 3.82
+   * - overstress, vmax_v (limit 3.6)
+     - 2.981
+     - 3.565
+     - 2.990
+     - 3.550
+   * - powerup, bits set and release
+     - 0 bits, 8 of 8 at start-up, RST falls at 20.36 us
+     - 0 bits, 8 of 8, 22.28 us
+     - RST never fell, as at the slow corner
+     - 0 bits, 8 of 8, 22.54 us
+
+The filter loss misses at every crossing, as it does at the three corners, and the power-on hold does not
+release at 3.0 V and -40 C with either passives' corner. Neither is mended yet, and both stand in
+signoff/pending.
