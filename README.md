@@ -130,7 +130,7 @@ and every Python step runs from it.
 |---|---|
 | netlist | one subcircuit a file (att, bias, ctrl, obit, ubit) and the top, ledgewatch.sp |
 | benches | the ngspice decks, their shared parts in lib, the event tables (stimuli.py), the measurements (measure.py, netlists.py) and the crossing configuration |
-| layout | one gdstk script a drawn block, the plot script and the rule script |
+| layout | one gdstk script a drawn block, their shared drawing helpers (drawing.py), the plot script and the rule script |
 | signoff | the configurations of the whole circuit and of the drawn blocks, their copies of the locked limits, and the pending list |
 | tests | pytest tests of the measurements and the rule script, their cases, and the planted faults |
 | doc | the design review, the design failures and the layout plots |
