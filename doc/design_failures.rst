@@ -188,7 +188,10 @@ Undershoot cascode bias
 Undershoot filter loss from the copy's lag
    The copy current lagged the capacitor's at about 125 MHz, because the copy cascodes' gates hung behind
    the diode, and the loss was 3.94 percent at slow. A separate bias for the copy cascodes brought it to
-   3.36 percent, and a smaller capacitor to 2.97 percent. Widening the diode and changing N did not help.
+   3.36 percent, and a smaller capacitor to 2.97 percent in a run by hand at slow. Widening the diode and
+   changing N did not help. In the CI run of commit 5390a1d the filter bench gave 3.26 to 3.39 percent over
+   the three corners, all from the undershoot filter, after the comparator bleeds and the extracted
+   attenuator had come in. The cause of the rise is not found, and the row stays in signoff/pending.
 
 No operating point at the slow corner
    With the redesigned undershoot comparator, gmin stepping, source stepping and the transient operating
