@@ -27,8 +27,18 @@ Comparator too slow in ubit
 
 Start-up of the constant-gm core
    The first start-up device fed the cascode diode stack and later VBN directly. Its own current raised its
-   source, and charge sharing between the loads on VBP and VBN stopped the core. The start-up gate is now
-   charged from a tap of the VMID divider and discharged by the running core, with its source on VSS.
+   source, and charge sharing between the loads on VBP and VBN stopped the core. The start-up gate was then
+   charged from a VDDA/3 tap of the VMID divider through a PMOS gated by the cascode node.
+
+Start-up at the slow corner
+   In the powerup bench at ss, 3.0 V and -40 C the power-on hold never released, because the core never
+   started. The cascode node that gated the charge device rose with VBP from the start of the ramp and sat
+   above the VDDA/3 tap, which lagged on the divider's 1.8 us time constant, so the start gate reached only
+   0.6 V, below the pull device's threshold. The start-up is now a one-shot. A copy of the PMOS diode senses
+   the core's current on a node held low at power-up by 0.15 pF, and an inverter from that node drives the
+   pull, so the pull fires as VDDA passes about 0.9 V and is off once the core runs. The divider no longer
+   has a start-up tap. The first version of the one-shot had no capacitors, and the ramp coupled the sense
+   node to half of VDDA before any device conducted, so the pull never fired.
 
 Timer comparator in ctrl
    The timer's comparator output only fell to 0.7 to 1.5 V, which drew 170 uA through the next stage at the

@@ -17,10 +17,14 @@ xcascodediode cascode cascode stack vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p
 xcascodefoot stack stack vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; lifts the cascode gate one vgs above the mirror's source
 
 * start-up
-* start is charged from kick, a tap of the vmid divider, only while cascode is low, so nothing flows once the core runs.
-xstartpull vbp start vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; pulls vbp down until the core conducts
-xstartcharge start cascode kick vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; long, so its off leakage is small
-xstartclear start vbn vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; discharges start once vbn is up
+* the pull fires once as vdda rises, then running holds start low, so the start path carries no current while the core runs.
+xstartpull vbp start vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u            ; pulls vbp down until the core conducts
+xstartsense running vbp vdda vdda sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; equal to the pmos diode, so it carries the pull's current
+xstartreset running start vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; a quarter of the pull's strength, so the sense overcomes it
+xstartinvertern start running vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; logic inverter
+xstartinverterp start running vdda vdda sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic inverter
+xrunningcap running vss cap_cmim w=10u l=10u                                                       ; 0.15 pF, keeps running low while the ramp couples into it
+xstartcap vdda start cap_cmim w=10u l=10u                                                          ; 0.15 pF, lifts start with the ramp before the inverter conducts
 
 * reference amplifier
 xampinput load vref tail vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; wide for headroom at 1.2 V
@@ -67,8 +71,8 @@ xlower3 thu2 thu3 vss rppd w=1u l={lu3}       ; length set by the tap centring
 * mid-supply divider
 xdividertop vdda upperhalf vss rppd w=0.5u l=333u                                                  ; 4.8 uA, 170 kOhm source
 xdividerupper upperhalf vmid vss rppd w=0.5u l=333u                                                ; equal halves, so vmid is vdda/2
-xdividerlower vmid kick vss rppd w=0.5u l=222u                                                     ; with the bottom part, puts kick at vdda/3 for the start-up
-xdividerbottom kick vss vss rppd w=0.5u l=444u                                                   ; twice the lower part
+xdividerlower vmid lowerhalf vss rppd w=0.5u l=333u                                                ; equal to the top
+xdividerbottom lowerhalf vss vss rppd w=0.5u l=333u                                                ; equal to the top
 xmidcap1 vmid vss cap_cmim w=42u l=42u                                                             ; four of 2.6 pF, 1.8 us with the divider
 xmidcap2 vmid vss cap_cmim w=42u l=42u                                                             ; as the first
 xmidcap3 vmid vss cap_cmim w=42u l=42u                                                             ; as the first
