@@ -13,7 +13,7 @@ CLEAR_WIDTH = 20e-9
 SPIKE_AT = 10e-9
 SPIKE_WIDTH = 0.5e-9
 EDGE = 1e-9
-STEP = 1.03
+STEP = 1.04
 RANGE_PAUSE = 8
 FINE_TRIPS = (0.25, 0.5, 0.75, 1.0)
 COARSE_TRIPS = (0.5, 1.0, 1.5, 2.0)
@@ -40,8 +40,11 @@ class Bench:
     slots: list
     ramp: float = 0.0
     clear_at_start: bool = True
-    max_step: float = 1e-9
+    max_step: float = 5e-9
     trtol: float = 7.0
+    # a 2 fF logic node swinging 3.3 V holds less than the default 1e-14 C, so the truncation error of the
+    # bit cells' decision chain would not limit the step
+    chgtol: float = 1e-16
 
     def start(self, index):
         return FIRST_SLOT + self.ramp + index * PERIOD
@@ -57,8 +60,8 @@ def trips(coarse):
     return COARSE_TRIPS if coarse else FINE_TRIPS
 
 
-def train(polarity, coarse, minimum, maximum, gaps=()):
-    """Excursions stepped by 3 percent from one step below minimum to one step above maximum,
+def train(polarity, coarse, minimum, maximum, gaps=(), clear=True):
+    """Excursions stepped by 4 percent from one step below minimum to one step above maximum,
     leaving out the open intervals in gaps except for one step on each side."""
     values = []
     value = minimum / STEP
@@ -68,7 +71,7 @@ def train(polarity, coarse, minimum, maximum, gaps=()):
             values.append(value)
         value *= STEP
     values.append(value)
-    return [Slot(excursion=polarity * v, kind="ring", coarse=coarse) for v in values]
+    return [Slot(excursion=polarity * v, kind="ring", coarse=coarse, clear=clear) for v in values]
 
 
 
@@ -76,7 +79,8 @@ def train(polarity, coarse, minimum, maximum, gaps=()):
 def trip_bench(name, polarity, coarse):
     scale = 2.0 if coarse else 1.0
     # the gap between bit 1's window and bit 2's holds no row
-    slots = train(polarity, coarse, 0.1875 * scale, 1.2 * scale, gaps=[(0.3125 * scale, 0.4 * scale)])
+    # the excursions only rise, so a bit once set stays set and the train needs no clear between events
+    slots = train(polarity, coarse, 0.1875 * scale, 1.2 * scale, gaps=[(0.3125 * scale, 0.4 * scale)], clear=False)
     return Bench(name, slots)
 
 
@@ -247,7 +251,7 @@ def deck_include(name):
              f".csparam stop_time={{stop_time}}",
              f".param max_step={bench_.max_step:.6g}",
              f".csparam max_step={{max_step}}",
-             f".option trtol={bench_.trtol:g}",
+             f".option trtol={bench_.trtol:g} chgtol={bench_.chgtol:g}",
              "vamplitude amplitude 0 pwl(", pwl_text(points["amplitude"]), "+ )",
              "vspike spike 0 pwl(", pwl_text(points["spike"]), "+ )",
              "vripple ripple 0 pwl(", pwl_text(points["ripple"]), "+ )",

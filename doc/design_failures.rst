@@ -148,6 +148,53 @@ Simulator stops after the pin damping
    Every train therefore runs at the 1 ns limit and the default trtol, and the runs that stop are listed in
    signoff/pending. R_in stays at the pin.
 
+The cause of the stops
+   Every stop of the CI run of commit 5390a1d named the same node, xchip.xatt.net_4_3_n46_5, an inner node
+   of R_bias in the extracted attenuator, and with the schematic attenuator the stops named rail or
+   coupled. These are the first nodes of the matrix. With ngspice's ngdebug set, the failed solutions hold
+   NaN, and NaN leaves the trouble node unset, so the name says nothing about the cause. The kit's PSP and
+   R3 models, compiled to OSDI, carry no voltage limiting, and ngspice restarts a rejected step of an OSDI
+   device from the failed iterate, so after one failed Newton solve every smaller step fails as well until
+   the step reaches 1.25e-21 s. In the stopped runs the step had been at the 1 ns limit for the last 10 to
+   20 points. All nodes saved over a rerun of fine overshoot sample 3 at fast, which stops at 4.5136 us
+   every time, show the overshoot bit's gain stage moving 0.8 V and its trip inverter starting to switch in
+   the last accepted step, so the next 1 ns step had to carry the gain stage, the trip inverter, the set
+   gate and the latch across their whole swing at once. The truncation error did not shorten that step.
+   Those nodes hold 2 to 10 fF, and a 2 fF node swinging 3.3 V holds less charge than ngspice's default
+   chgtol of 1e-14 C, the floor of the charge tolerance, so the decision chain was invisible to the step
+   control. Every bench now sets chgtol=1e-16. Each of the following was one run of a deck that had
+   stopped in the CI run, with the circuit of that run.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 60 40
+
+      * - Change
+        - Result
+      * - every rppd of the attenuator as a plain resistor (diagnosis only)
+        - 4 of 5 decks still stopped, at other times
+      * - every rppd of the macro as a plain resistor (diagnosis only)
+        - 3 of 3 decks still stopped, at other times
+      * - 30 fF on each latch node of every bit
+        - 5 of 6 decks passed 8 us, fine overshoot fast sample 3 stopped at 4.5136 us as before
+      * - 100 fF and 300 fF on each latch node
+        - fine overshoot fast sample 3 passed 4.5136 us and stopped at 5.2626 us in both
+      * - chgtol=1e-15 and 1e-16 at the 1 ns limit
+        - fine overshoot fast sample 3 passed 8 us in both
+      * - chgtol=1e-15 at a 5 ns limit
+        - 2 of 6 decks stopped (bubble at tt, fine undershoot tt sample 1)
+      * - chgtol=1e-16 at a 5 ns limit
+        - 3 of 3 whole decks completed, the bubble run at tt and two trains that had stopped
+
+   With chgtol=1e-16 and a 5 ns step limit the fine undershoot train of slow sample 4, which had completed in
+   the CI run at the 1 ns limit, gave the same code at all 60 events, with 37,825 timepoints against 24,940.
+   The 5 ns limit is kept. The finer charge tolerance doubles the points around each clear pulse, so the
+   trip trains now step the excursion by 4 percent and clear only before the first event: the excursions
+   only rise, and a bit once set stays set, so the first event that sets a bit is its trip as before. On the
+   same deck this train gave 0.2373, 0.5197, 0.7695 and 1.0126 V against 0.2374, 0.5276, 0.7748 and 1.0110 V
+   from the 3 percent train with clears, each pair within one step of both trains, with 16,537 timepoints
+   and 319 s against 806 s with eight runs at once.
+
 Shorter slots
    A slot of 225 ns, where the ringing has fallen to 1.1 percent and its phase is again at a zero, was run
    against the 250 ns slot on sample 4 of the fine undershoot train at typical with the same circuit. Of the
