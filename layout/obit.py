@@ -83,8 +83,8 @@ ROWS = (
         unit(P, 4, 0.5, "f", "cascode", "return", fingers=2),
         unit(P, 6, 1, "return", "vbp", "vdda", fingers=3),
         unit(P, 1, 4, "lift", "vbp", "vdda"),
-        unit(P, 2, 1, "stack", "vbp", "vdda"),
-        unit(P, 1, 6, "stack", "trim", "vdda"),
+        unit(P, 4, 1, "stack", "vbp", "vdda", fingers=2),
+        unit(P, 2, 6, "stack", "trim", "vdda"),
         unit(P, 1, 6, "cascode", "cascode", "vdda"),
         unit(P, 2, 4, "well", "vbp", "vdda"),
     ])]),
@@ -95,14 +95,12 @@ ROWS = (
         unit(P, 2, 0.5, "right", "vss", "rightcas"),
     ])]),
     (N, [("vss", [
-        # multiplier cascodes, in the order of the diode and its copies in the row above
-        *matched(N, 2, 0.45, "d1D22D1d", {"D": ("stack", "stack", "d"), "1": ("f", "stack", "copy1"),
-                                          "2": ("f", "stack", "copy2")}, "vss"),
+        # multiplier cascodes, in the order of the diode and its copy in the row above
+        *matched(N, 2, 0.45, "dCDDCd", {"D": ("stack", "stack", "d"), "C": ("f", "stack", "copy")}, "vss"),
     ])]),
     (N, [("vss", [
-        # multiplier diode and its copies interdigitated
-        *matched(N, 2, 0.45, "d1D22D1d", {"D": ("d", "d", "vss"), "1": ("copy1", "d", "vss"),
-                                          "2": ("copy2", "d", "vss")}, "vss"),
+        # multiplier diode and its copy interdigitated
+        *matched(N, 3, 0.45, "dCDDCd", {"D": ("d", "d", "vss"), "C": ("copy", "d", "vss")}, "vss"),
         unit(N, 1, 0.5, "cascode", "d", "vss"),
     ])]),
     (N, [("vss", [unit(N, 4, 32, "trim", "left", "vss"), unit(N, 4, 32, "turn", "right", "vss")])]),
@@ -112,12 +110,12 @@ ROWS = (
 )
 
 # capacitors as top plate, bottom plate and side
-FILTER = ("f", "d", 4.5)
+FILTER = ("f", "d", 5.5)
 INTEGRATOR = ("trim", "vss", 12.0)
 
 # nets in the order they take the tracks nearest the devices, the filter and the fast comparator first
 FIRST = ("f", "d", "sense", "mirror", "trip", "idle", "set", "pass", "held", "inverse", "hold", "state", "drive",
-         "out", "thcas", "fcas", "common", "copy1", "copy2", "stack", "cascode")
+         "out", "thcas", "fcas", "common", "copy", "stack", "cascode")
 LAST = ("vbn", "vbp", "vdda", "vss")
 
 ROW_LEFT = 0.0

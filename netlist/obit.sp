@@ -12,19 +12,17 @@ xtopcas      f        tail     top      vdda sg13_hv_pmos w=2u l=0.5u as=0.68p a
 xliftfeed    lift     vbp      vdda     vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; about 0.5 uA
 xliftdiode   lift     lift     tail     vss  sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; long, so its gate-source voltage exceeds the cascodes' by 0.3 V
 * filter capacitor and multiplier diode
-xfilter      f        d        cap_cmim w=4.5u l=4.5u                                                          ; (n+1)c about 62 percent of the capacitance at f
-xdiode       d        d        vss      vss  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; short, for the fastest corner at d the current allows
-xdiodecas    stack    stack    d        vss  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; gives the copies their cascode gate
-* copies, each a repeated instance of the diode
-xcopy1       copy1    d        vss      vss  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; the diode's geometry, one mismatch draw each
-xcopy2       copy2    d        vss      vss  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; the diode's geometry, n = 2
-xcopycas1    f        stack    copy1    vss  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as the diode's cascode, holds the copy's drain at d
-xcopycas2    f        stack    copy2    vss  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as the diode's cascode
+xfilter      f        d        cap_cmim w=5.5u l=5.5u                                                          ; (n+1)c about 60 percent of the capacitance at f
+xdiode       d        d        vss      vss  sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u    ; short, at the copy's full current for a corner at d above 500 mhz, 2.7 um2 so the servo covers the mismatch
+xdiodecas    stack    stack    d        vss  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; gives the copy its cascode gate
+* one copy, since a second copy at half the current put the corner at d near 300 mhz at slow
+xcopy        copy     d        vss      vss  sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; the diode's geometry, n = 1
+xcopycas     f        stack    copy     vss  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as the diode's cascode, holds the copy's drain at d
 * diode current, a fixed part plus the servo's trim
-xdiodefeed   stack    vbp      vdda     vdda sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 5 uA
-xtrim        stack    trim     vdda     vdda sg13_hv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; long, 2.5 uA with a low gm for the servo
+xdiodefeed   stack    vbp      vdda     vdda sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; 10 uA
+xtrim        stack    trim     vdda     vdda sg13_hv_pmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; long, 5 uA with a low gm for the servo
 * return source
-xreturn      return   vbp      vdda     vdda sg13_hv_pmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; 15 uA, matches the copies
+xreturn      return   vbp      vdda     vdda sg13_hv_pmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; 15 uA, matches the copy
 xreturncas   f        cascode  return   vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; short, so its gate-source voltage stays small
 * return cascode bias
 * the bias is drawn from the diode, so the return source stays off until the copy can conduct at power-up
