@@ -1,34 +1,37 @@
 .subckt ubit att ref th rst blk out vbn vbp vdda vss
 * filter buffer
-xbuffertail  tail     vbp      vdda     vdda sg13_hv_pmos w=16u l=1u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u   ; 40 uA in fingers of the core's device
-xbufferatt   attdrain att      tail     tail sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; the core's density, so gm tracks the core
-xbufferf     fdrain   f        tail     tail sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; well on the tail, so its gate barely loads f
+xbuffertail  tail     vbp      vdda     vdda sg13_hv_pmos w=12u l=1u ng=6 as=4.08p ad=4.08p ps=24.68u pd=24.68u   ; 30 uA in fingers of the core's device, the rest of the budget goes to the multiplier
+xbufferatt   attdrain att      tail     tail sg13_hv_pmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; the core's density, so gm tracks the core
+xbufferf     fdrain   f        tail     tail sg13_hv_pmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; well on the tail, so its gate barely loads f
 xattcas      load     lift     attdrain tail sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; wide cascodes hold both drains, for the gain at f
 xfcas        f        lift     fdrain   tail sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; matches its twin
-xloaddiode   load     load     vss      vss  sg13_hv_nmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; the core's density, at the buffer's half current
-xloadout     bottom   load     vss      vss  sg13_hv_nmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; matches the diode
+xloaddiode   load     load     vss      vss  sg13_hv_nmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; the core's density, at the buffer's half current
+xloadout     bottom   load     vss      vss  sg13_hv_nmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; matches the diode
 xbottomcas   f        cascode  bottom   vss  sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; on the return's cascode bias, leaves the load about 0.3 V
 * cascode gate one diode below the tail
-xliftdiode   lift     lift     tail     tail sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; long, so it sits past the cascode's gate-source voltage
+xliftdiode   lift     lift     tail     tail sg13_hv_pmos w=1u l=14u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; leaves the pair 0.29 V at slow and the f cascode 0.39 V at fast
 xliftsink    lift     vbn      vss      vss  sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; about 1 uA
 * filter capacitor and multiplier diode
-xfilter      f        d        cap_cmim w=3.3u l=3.3u                                                          ; (n+1)c is about two thirds of the capacitance at f
-xdiode       d        d        vdda     vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; short and narrow, so gm over the capacitance at d stays above 500 mhz
-* copies, each a repeated instance of the diode
-xcopy1       copy1    d        vdda     vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; the diode's geometry, n = 2
-xcopy2       copy2    d        vdda     vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; the diode's geometry
-xcopycas1    f        copygate copy1    vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; holds the copy's drain near the diode's
-xcopycas2    f        copygate copy2    vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; holds the copy's drain near the diode's
+xfilter      f        d        cap_cmim w=4.05u l=4.05u                                                         ; sets tau near 1.27 ns at tt
+xdiode       d        d        vdda     vdda sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u      ; short, about 14 uA, so gm over the capacitance at d stays above 500 mhz
+* copy, a repeated instance of the diode
+* One copy of a strong diode, since the filter capacitor itself loads d and a second copy of half the current lagged more.
+xcopy        copy     d        vdda     vdda sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u      ; the diode's geometry, n = 1
+xcopycas     f        copygate copy     vdda sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u      ; holds the copy's drain near the diode's
 * copy cascode gate
 * The diode has no cascode of its own, since the gate capacitance behind one would halve the multiplier's corner.
-xcopybias    copygate copygate vdda     vdda sg13_hv_pmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; long, puts the copies' drains near the diode's
+xcopybias    copygate copygate vdda     vdda sg13_hv_pmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; long, puts the copy's drain near the diode's
 xcopybiassink copygate vbn     vss      vss  sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; about 1 uA
 * diode current, a fixed part plus the servo's trim
-xdiodefeed   d        vbn      vss      vss  sg13_hv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; about 4 uA, leaves the trim room on both sides at every corner
-xtrim        d        trim     vss      vss  sg13_hv_nmos w=1u l=12u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; long, about 3 uA with a low gm, so the servo loop converges at dc
+xdiodefeed   d        quietbias vss     vss  sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; two core units, leaves the trim room on both sides at every corner
+xtrim        d        trim     vss      vss  sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; long, about 3 uA with a low gm, so the servo loop converges at dc
 * return source
-xreturn      return   vbn      vss      vss  sg13_hv_nmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; 15 uA, matches the copies
+xreturn      return   quietbias vss     vss  sg13_hv_nmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; 15 uA, matches the copy
 xreturncas   f        cascode  return   vss  sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; long, for the gain at f
+* quiet bias for the return and the diode feed
+* ATT couples into VBN through every bit's tail, and the return and the diode feed turn that into current at f with unequal gm, so both take VBN through a low-pass of about 200 ns.
+xquietresistor vbn     quietbias vss    rppd w=0.5u l=386u                                                      ; about 200 kOhm
+xquietcap    vss      quietbias vss      vss  sg13_hv_nmos w=16u l=16u as=5.44p ad=5.44p ps=32.68u pd=32.68u    ; about 1.2 pF of gate oxide
 * return cascode bias
 xcascodediode cascode cascode  vss      vss  sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; long, leaves about 0.4 V on the return source
 xcascodefeed cascode  vbp      vdda     vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; about 1.5 uA, from vbp so the diode node carries no extra gate
@@ -58,7 +61,9 @@ xfbleed      fcas     vbp      vdda     vdda sg13_hv_pmos w=1u l=40u as=0.34p ad
 xmirror      mirror   mirror   vss      vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 8 um2 at half the pair's gm, 1.8 mV
 xmirrorout   sense    mirror   vss      vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; matches the mirror
 * gain stage
-xgain        trip     sense    vss      vss  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; the mirror's w/l at its current, switches at its level
+xgain        trip     sense    vss      vss  sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; wide and short, switches well below the clamp's level
+* The clamp stops sense near 1.2 V, so the f side's cascode stays in saturation and the pair's drain does not pull on f as the bit trips.
+xsenseclamp  sense    sense    vss      vss  sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; weak diode, draws little before the gain stage switches, 1.5 mV of offset
 xgainsource  trip     vbp      vdda     vdda sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 5 uA, only while tripped
 * set gate, trip is low while f is under th
 xpass        pass     trip     vdda     vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; wide, since two pmos are in series
@@ -83,6 +88,7 @@ xoutn        out      drive    vss      vss  sg13_hv_nmos w=2u l=0.5u as=0.68p a
 * estimated wire loads
 cwiref       f        vss      3f
 cwired       d        vss      1f
+cwirequietbias quietbias vss   2f
 cwirecopygate copygate vss     1f
 cwiretail    tail     vss      1f
 cwirecommon  common   vss      1f
