@@ -269,5 +269,38 @@ Drawn overshoot bit too slow to set
    (40 wrong bits), although DRC, LVS and the obit_filter row passed. The layout gives every net its own
    Metal3 track and Metal4 trunk, which put 52 fF on the comparator's output node, 54 fF on its mirror and
    40 fF on the gain stage's node, where the schematic estimated 2 fF, so the first stage no longer follows
-   a 20 MHz peak. The comparator and latch must be drawn with short local wiring. Until then the whole
-   circuit simulates obit's schematic.
+   a 20 MHz peak. The bit is now drawn stage by stage in signal-flow order, with pieces of different nets
+   sharing a track, which leaves 4.7 fF on sense, 9.2 fF on mirror and 4.1 fF on trip, and the whole
+   circuit simulates obit's extraction.
+
+Undershoot filter loss, the causes
+   AC runs of F against ATT and transient runs of one undershoot bit split the 3 percent loss into three
+   parts. ATT couples into VBN through every bit's tail, and the return source and diode feed turned that
+   into current at F (1.4 percent at tt), so those two devices now take VBN through a 200 kOhm rppd and a
+   1.2 pF MOS capacitor. When the bit tripped, sense rose to 2.3 V, the F-side cascode entered triode and
+   the comparator's input drain swung 1 V, pulling on F at the peak (1.3 percent), so a weak 0.5u/8u diode
+   clamps sense and the gain stage widens to 2u. Shorter, wider comparator pairs made it worse (3.6 and 2.9
+   percent), and the first clamp sizes held sense below the gain stage's switching point. The filter
+   capacitor also loads D, so the multiplier's lag grows with C, and the bit now has one copy of a 3u/0.45u
+   diode at 14 uA with a 30 uA buffer. A 1u/14u lift diode keeps the buffer pair and the F cascode in
+   saturation from slow to fast, where 1u/20u left A0 at 259 at fast.
+
+Overshoot multiplier corner
+   The overshoot multiplier's corner was 319 MHz at slow, and tau at slow 1.648 ns. Halving the unit width
+   with N = 2 gave 327 MHz, 1.5 times the return current 375 MHz and no wiring at D 402 MHz, each in a run
+   by hand on the extraction at slow. One copy at the full return current, with the diode and copy at
+   6u/0.45u and the capacitor at 5.5 um, gives 700 MHz at slow, and tau at slow 1.549 ns.
+
+Trips of the drawn overshoot bit and the new undershoot bit
+   With the extracted obit the fine overshoot trips at typical came out 0.300, 0.573, 0.874 and 1.128 V, the
+   mean of four samples, about 15 percent high, and the coarse ones likewise. A line through tap voltage
+   against trip gave 0.332 V/V and -27 mV for the fine train and 0.173 V/V and -31 mV for the
+   coarse train, and the upper ladder's segments were cut from 22.3 and 28.4 um to 17.0 and 26.0 um. The
+   redesigned undershoot bit tripped at 0.292, 0.591, 0.874 and 1.139 V in the fine train, and the lower
+   ladder's segments were cut from 20.1 and 29.2 um to 14.6 and 26.3 um by the same method. The trains step
+   by 4 percent, so each mean sits up to one step above the true trip.
+
+Circuit fault
+   The first planted fault, the undershoot filter capacitor at a quarter of its area, left the spike row
+   passing at every corner, so a shorter time constant alone does not let a 0.5 ns spike through. The fault
+   is now the capacitor at four times its area, aimed at the filter loss.

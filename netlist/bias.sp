@@ -1,8 +1,8 @@
 .subckt bias vref vmid tho0 tho1 tho2 tho3 thu0 thu1 thu2 thu3 vbn vbp vdda vss
 * ladder segment lengths, change these to re-centre the taps
 .param lref=371.8u
-.param lo0=22.3u lo1=28.4u lo2=28.4u lo3=28.4u
-.param lu0=20.1u lu1=29.2u lu2=29.2u lu3=29.2u
+.param lo0=17.0u lo1=26.0u lo2=26.0u lo3=26.0u
+.param lu0=14.6u lu1=26.3u lu2=26.3u lu3=26.3u
 
 * constant-gm core
 xcorediode vbn vbn vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u              ; unit device of every bit copy, at I_U
