@@ -144,14 +144,13 @@ otherwise:
    * - Run
      - Result
    * - filter bench, filter capacitor's area scaled by 1.21 (signoff sim filter)
-     - obit's tau moved from 1.274 to 1.439 ns (13.0 percent), ubit's from 1.118 to 1.276 ns
-       (14.1 percent), so (N+1)C is about 62 and 67 percent of the capacitance at F
-   * - offset_obit, eight mismatch samples
-     - -1.97, -4.60, 6.35, -3.40, 0.13, 0.10, 0.65 and 3.35 mV, a sigma of 3.56 mV against 3.05 mV from
-       the kit's Avt
+     - obit's tau moved from 1.234 to 1.388 ns (12.5 percent, extracted obit), ubit's from 1.265 to 1.440 ns
+       (13.8 percent, the netlist before its last comparator change), so (N+1)C is about 60 and 66 percent of the
+       capacitance at F
+   * - offset_obit, eight mismatch samples with each of two seeds
+     - a sigma of 3.14 and 2.18 mV, against 3.05 mV from the kit's Avt
    * - offset_ubit, eight mismatch samples
-     - 0.10, -0.44, 6.55, 0.81, -1.23, -0.78, 3.46 and -1.94 mV, a sigma of 2.84 mV against 2.9 mV from
-       the kit's Avt
+     - 7.15, 0.36, -0.64, -0.07, 2.47, 1.10, 3.90 and 2.15 mV, a sigma of 2.54 mV
    * - att_stress of signoff/att.toml, extracted att, CI run of commit 5390a1d
      - 2.972 to 3.495 V over the three corners, the largest at fast
    * - obit_filter of signoff/obit.toml, extracted obit, CI run of commit 5390a1d
@@ -160,10 +159,11 @@ otherwise:
      - every margin 79 deg or more at both
 
 The shortest bench of each block was run once, outside CI, at the crossings of the specification's ranges
-beyond the three signed-off corners (`make crossings`, benches/crossings.toml, schematic of every block):
-fast_low (ff, 3.0 V, 125 C), slow_high (ss, 3.6 V, 125 C), slow_fast_passives (ss, 3.0 V, -40 C, resistors
-and capacitors bcs) and fast_slow_passives (ff, 3.6 V, 125 C, resistors and capacitors wcs). The slow corner
-itself (ss, 3.0 V, -40 C) is one of CI's corners.
+beyond the three signed-off corners (`make crossings` on commit 5fdb5b0, benches/crossings.toml, schematic
+of every block, the overshoot bit without its wiring): fast_low (ff, 3.0 V, 125 C), slow_high (ss, 3.6 V,
+125 C), slow_fast_passives (ss, 3.0 V, -40 C, resistors and capacitors bcs) and fast_slow_passives (ff,
+3.6 V, 125 C, resistors and capacitors wcs). The slow corner itself (ss, 3.0 V, -40 C) is one of CI's
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -175,26 +175,28 @@ itself (ss, 3.0 V, -40 C) is one of CI's corners.
      - slow_fast_passives
      - fast_slow_passives
    * - stability, smallest margin
-     - 79 deg or more
-     - 79 deg or more
-     - 78.3 deg
-     - 79 deg or more
+     - 78.9 deg
+     - 81.7 deg or more
+     - 79.0 deg or more
+     - 81.5 deg or more
    * - filter, loss_pct (limit 3)
-     - 3.63
      - 3.90
-     - 3.09
-     - 3.82
+     - 3.99
+     - 3.12
+     - 3.79
    * - overstress, vmax_v (limit 3.6)
-     - 2.981
-     - 3.565
-     - 2.990
-     - 3.550
+     - 2.982
+     - 3.567
+     - 2.991
+     - 3.552
    * - powerup, bits set and release
-     - 0 bits, 8 of 8 at start-up, RST falls at 20.36 us
-     - 0 bits, 8 of 8, 22.28 us
-     - RST never fell, as at the slow corner
-     - 0 bits, 8 of 8, 22.54 us
+     - 0 bits, 8 of 8 at start-up, RST falls at 18.07 us
+     - 0 bits, 8 of 8, 22.20 us
+     - 0 bits, 8 of 8, 19.08 us
+     - 0 bits, 8 of 8, 22.44 us
 
-The filter loss misses at every crossing, as it does at the three corners, and the power-on hold does not
-release at 3.0 V and -40 C with either passives' corner. Neither is mended yet, and both stand in
-signoff/pending.
+The power-on hold now releases at every crossing. The filter loss misses at every crossing, from the
+overshoot filter (3.1 to 4.0 percent against 1.2 to 1.9 percent for the undershoot filter), in this
+configuration, which simulates the overshoot bit's schematic without wiring while CI simulates its
+extraction. A rerun of the filter bench at the crossings with the extracted bits did not finish within its
+time-out beside the CI run, so the crossings stay in signoff/pending.

@@ -29,12 +29,10 @@ attenuator's extraction. The plots are doc/att_layout.png and doc/obit_layout.pn
 ## Results
 
 The tables are spec/table.md of the three configurations in one run of `.ci/run` in a clean clone of commit
-5390a1d, which took 61 minutes on 8 cores. In the whole circuit the attenuator is simulated from its
-extracted layout and every other block from its schematic with junction areas (obit's schematic without
-wire loads, see `signoff/pending`), so the table's "on the schematic" means partly extracted. The drawn
-blocks' own rows are on their extracted layouts. A trip row reads "not measured" where ngspice stopped in
-some of its mismatch runs, and `signoff/pending` gives the figures of the runs that finished. The verdict
-of that run is not a sign-off.
+5fdb5b0 with an empty HOME, which took RUNMINUTES minutes on 8 cores. In the whole circuit the attenuator and the
+overshoot bits are simulated from their extracted layouts and every other block from its schematic with
+junction areas and estimated wire loads, so the table's "on the schematic" means partly extracted. The drawn
+blocks' own rows are on their extracted layouts. The verdict of that run is not a sign-off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
