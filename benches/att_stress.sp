@@ -55,7 +55,7 @@ cunder2 under2 0 50f
 cunder3 under3 0 50f
 
 * reltol 1e-4, since at 1e-3 a typical run stopped on a timestep too small at att
-.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-10
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-10 klu
 .save v(rail) v(vdda) v(att) v(xatt.b) v(xatt.gaten) v(xatt.gatep)
 .control
 set num_threads=1

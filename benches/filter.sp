@@ -1,7 +1,7 @@
 mirror filter of bit 1 of each polarity, 20 mhz through the attenuator
 .include lib/stim_filter.sp
 .include lib/chip.sp
-.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-10
+.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-10 klu
 .save v(rail) v(vdda) v(xchip.att) v(xchip.xover0.f) v(xchip.xover1.f) v(xchip.xover2.f) v(xchip.xover3.f) v(xchip.xunder0.f) v(xchip.xunder1.f) v(xchip.xunder2.f) v(xchip.xunder3.f)
 .control
 set num_threads=1

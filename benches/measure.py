@@ -157,13 +157,20 @@ def measure_trip(bench, wave):
     entries = ring_slots(bench)
     polarity = slot_polarity(entries[0][1])
     excursions, codes = [], []
+    end = wave["time"][-1]
     for index, slot in entries:
         start = bench.start(index)
+        if bench.end_when_set and start + stimuli.READ_AT > end:
+            break
         excursion, _ = first_peak(wave["time"], wave["v(rail)"], start, polarity)
         excursions.append(excursion)
         codes.append(bits_at(wave, code_names(polarity), start + stimuli.READ_AT))
     for line in event_lines(excursions, codes):
         print(line)
+    # a run may end early only once every bit of the train's polarity is set
+    if len(codes) < len(entries) and not (codes and all(codes[-1])):
+        raise MeasureError(f"the run ended at {end * 1e6:.3f} us, after {len(codes)} of {len(entries)} events, "
+                           "before every bit was set")
     return {f"bit{i + 1}_v": v for i, v in enumerate(trip_points(excursions, codes))}
 
 

@@ -11,7 +11,7 @@ cout out 0 50f
 cwirevbn vbn 0 150f
 cwirevbp vbp 0 150f
 
-.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-10
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-10 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -28,7 +28,7 @@ rclear clearsource clr 1k
 cover0 over0 0 50f
 cunder0 under0 0 50f
 
-.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-10
+.option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-10 klu
 .control
 set num_threads=1
 set wr_singlescale

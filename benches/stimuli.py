@@ -45,6 +45,8 @@ class Bench:
     # a 2 fF logic node swinging 3.3 V holds less than the default 1e-14 C, so the truncation error of the
     # bit cells' decision chain would not limit the step
     chgtol: float = 1e-16
+    # polarity whose four bits end the run once all are set and read, 0 to run the whole table
+    end_when_set: int = 0
 
     def start(self, index):
         return FIRST_SLOT + self.ramp + index * PERIOD
@@ -81,7 +83,8 @@ def trip_bench(name, polarity, coarse):
     # the gap between bit 1's window and bit 2's holds no row
     # the excursions only rise, so a bit once set stays set and the train needs no clear between events
     slots = train(polarity, coarse, 0.1875 * scale, 1.2 * scale, gaps=[(0.3125 * scale, 0.4 * scale)], clear=False)
-    return Bench(name, slots)
+    # later events can move no trip, and with every comparator switching they cost the most timepoints
+    return Bench(name, slots, end_when_set=polarity)
 
 
 def with_range(coarse, clear=True):
@@ -257,6 +260,12 @@ def deck_include(name):
              "vripple ripple 0 pwl(", pwl_text(points["ripple"]), "+ )",
              "vrangesource rangesource 0 pwl(", pwl_text(points["range"], "vdd"), "+ )",
              "vclearsource clearsource 0 pwl(", pwl_text(points["clear"], "vdd"), "+ )"]
+    if bench_.end_when_set:
+        names = "over" if bench_.end_when_set > 0 else "under"
+        steps = "*".join(f"u(v({names}{bit})-{{vdd}}/2)" for bit in range(4))
+        lines.append(f"bdone done 0 v = {steps}*u(v(slot)-{READ_AT + 2e-9:.6g})")
+    else:
+        lines.append("vdone done 0 0")
     if ramp > 0:
         lines.append(f"vramp ramp 0 pwl(0 0 {ramp:.6g} 1)")
     else:

@@ -201,6 +201,76 @@ Shorter slots
    57 events that both runs reached, two codes differed, at 0.5597 V (bit 2) and 0.752 V (bit 3), where the
    shorter slot tripped one step later. The slot stays at 250 ns.
 
+Simulation time of a trip train
+   With the extracted att and obit in the whole circuit, the fine overshoot train of sample 1 at typical took
+   606 s on an idle core, with 17,410 timepoints for 47 events. A 3 us part of it ran 6,270 equations, 3.0
+   Newton iterations per timepoint and 27 percent of its timepoints rejected, with 74 percent of the time in
+   device evaluation and 18 percent in factoring. The later events cost most, up to 700 timepoints each
+   against about 100 for the first, because every comparator that the ringing crosses switches its decision
+   chain. Each change below was one run of that whole train, compared event by event with the first run,
+   with six to eight runs at once on 8 cores.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15 30
+
+      * - Change
+        - Time
+        - Timepoints
+        - Codes
+      * - none (gear)
+        - 606 s
+        - 17,410
+        -
+      * - KLU in place of the default sparse solver
+        - 468 s
+        - 17,397
+        - same at all 47 events
+      * - trapezoidal integration
+        - 411 s
+        - 9,525
+        - same at all 47 events
+      * - trapezoidal integration and KLU
+        - 280 s
+        - 9,433
+        - same at all 47 events
+      * - trapezoidal, KLU, 10 ns step limit
+        - 296 s
+        - 9,202
+        - same at all 47 events
+      * - trapezoidal, trtol=15
+        - 235 s
+        - 6,213
+        - bit 1 and bit 3 one event later, run stopped at event 45
+      * - trapezoidal, reltol=2e-3
+        - 460 s
+        - 11,086
+        - bit 1 one event later
+      * - trapezoidal, abstol=1e-10 and vntol=1e-5
+        - 299 s
+        - 8,673
+        - bit 1 one event later
+      * - trapezoidal with xmu=0.45 and KLU
+        - 84 s
+        - 2,318
+        - stopped at 5.51 us
+
+   Trapezoidal integration also gave the same codes on the fine undershoot train of fast sample 2, and on the
+   coarse undershoot train of slow sample 1 it set bit 1 one event earlier, at 0.5124 V. A reference run of
+   that train to its eleventh event with gear, a 0.2 ns step limit, reltol=1e-4 and trtol=1 set bit 1 at the
+   same event, at 0.5133 V, so there the trapezoidal result was the closer one. It was dropped because it
+   stops. Without KLU the bubble run at typical stopped at 11.77 us, and with KLU, in 13 coarse trains at
+   slow and fast, sample 3 of the coarse overshoot train at fast stopped at 3.264 us. That stop comes back
+   every time, and each of chgtol=1e-17, a 2 ns step limit, xmu=0.495 and reltol=5e-4 carried the run past it
+   while gmin=1e-12 stopped it earlier, at 3.015 us, so none of these is a cause. With gear and chgtol=1e-16
+   the CI run of commit 5fdb5b0 had no stop in any run.
+
+   Every bench now uses KLU, and the event benches keep gear. A trip train also ends once every bit of its
+   polarity is set and read, since a later event cannot move a trip and those events cost the most. The
+   end is a stop condition on a behavioural source in the deck that rises two nanoseconds after the read
+   of the slot in which the fourth bit is set, and the measurement fails a train that ends with a bit unset.
+   The trains at typical then end after 40 or 41 of their 47 events.
+
 Range switch gates at the fast corner
    The switch's gates now swing between rails held 0.1 V inside the supply, a 100 kOhm rppd at each end of
    one 1 uA path, so that a kick from ATT no longer lifts a gate past 3.6 V. In the first run of the

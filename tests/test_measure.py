@@ -79,6 +79,40 @@ def test_trip_train_reports_set_by_first_event_and_never_set():
     assert figures["bit4_v"] == measure.NEVER_SET
 
 
+def cut(wave, stop):
+    kept = wave["time"] <= stop
+    return {name: values[kept] for name, values in wave.items()}
+
+
+def test_trip_train_may_end_once_every_bit_is_set():
+    bench = stimuli.bench("trip_fine_over")
+    trips = [0.26, 0.52, 0.71, 0.9]
+    wave = synthetic_wave(bench, trips, [9, 9, 9, 9])
+    last = next(i for i, s in enumerate(bench.slots) if s.excursion >= 0.9)
+    whole = measure.measure_trip(bench, wave)
+    ended = measure.measure_trip(bench, cut(wave, bench.start(last) + stimuli.READ_AT + 2e-9))
+    assert ended == whole
+    assert 0.9 <= ended["bit4_v"] < 0.9 * stimuli.STEP * 1.01
+
+
+def test_trip_train_that_ends_with_a_bit_unset_fails():
+    bench = stimuli.bench("trip_fine_under")
+    wave = synthetic_wave(bench, [9] * 4, [0.26, 0.52, 0.71, 0.9])
+    early = next(i for i, s in enumerate(bench.slots) if abs(s.excursion) >= 0.8)
+    with pytest.raises(measure.MeasureError, match="before every bit was set"):
+        measure.measure_trip(bench, cut(wave, bench.start(early) + stimuli.READ_AT + 2e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.measure_trip(bench, cut(wave, bench.start(0) + 1e-9))
+
+
+def test_trip_deck_ends_on_its_own_polarity_only():
+    over = stimuli.deck_include("trip_coarse_over")
+    under = stimuli.deck_include("trip_fine_under")
+    assert "u(v(over3)-{vdd}/2)" in over and "under" not in over.split("bdone")[1].split("\n")[0]
+    assert "u(v(under0)-{vdd}/2)" in under and "v(over" not in under
+    assert "vdone done 0 0" in stimuli.deck_include("bubble")
+
+
 def test_trip_train_starts_below_and_ends_above_each_window():
     bench = stimuli.bench("trip_coarse_over")
     values = [s.excursion for s in bench.slots]
