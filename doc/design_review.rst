@@ -159,9 +159,8 @@ otherwise:
      - every margin 79 deg or more at both
 
 The shortest bench of each block was run once, outside CI, at the crossings of the specification's ranges
-beyond the three signed-off corners (`make crossings`, benches/crossings.toml, on the tree of the commit
-that brought KLU and the trains' early end, with the extracted att and obit and the schematic of every other
-block): fast_low (ff, 3.0 V, 125 C), slow_high (ss, 3.6 V, 125 C), slow_fast_passives (ss, 3.0 V, -40 C,
+beyond the three signed-off corners (`make crossings`, benches/crossings.toml, on commit 8e14a85, with the extracted att and obit and the
+schematic of every other block): fast_low (ff, 3.0 V, 125 C), slow_high (ss, 3.6 V, 125 C), slow_fast_passives (ss, 3.0 V, -40 C,
 resistors and capacitors bcs) and fast_slow_passives (ff, 3.6 V, 125 C, resistors and capacitors wcs). The
 slow corner itself (ss, 3.0 V, -40 C) is one of CI's corners. That run gave SIGNOFF PASS on its own rows.
 

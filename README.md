@@ -29,49 +29,51 @@ attenuator's extraction. The plots are doc/att_layout.png and doc/obit_layout.pn
 ## Results
 
 The tables are spec/table.md of the three configurations in one run of `.ci/run` in a clean clone of commit
-5fdb5b0 with an empty HOME, which took RUNMINUTES minutes on 8 cores. In the whole circuit the attenuator and the
-overshoot bits are simulated from their extracted layouts and every other block from its schematic with
-junction areas and estimated wire loads, so the table's "on the schematic" means partly extracted. The drawn
-blocks' own rows are on their extracted layouts. The verdict of that run is not a sign-off.
+8e14a85 with an empty HOME, which took 87 minutes on 8 cores. In the whole circuit the attenuator and the
+overshoot bits are simulated from their extracted layouts and bias, ctrl and ubit from their schematics with
+junction areas and estimated wire loads. The sign-off tool labels every row of the whole circuit "on the
+schematic", so there that label means partly extracted. The drawn blocks' own rows are on their extracted
+layouts. The verdict of that run is SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for both drawn
+blocks, so it is not a sign-off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| fine range, overshoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 |  | V |  |  |  | not measured |
-| fine range, overshoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 |  | V |  |  |  | not measured |
-| fine range, overshoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 |  | V |  |  |  | not measured |
-| fine range, overshoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 |  | V |  |  |  | not measured |
-| fine range, undershoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 |  | V |  |  |  | not measured |
-| fine range, undershoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 |  | V |  |  |  | not measured |
-| fine range, undershoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 |  | V |  |  |  | not measured |
-| fine range, undershoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 |  | V |  |  |  | not measured |
-| coarse range, overshoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 |  | V |  |  |  | not measured |
-| coarse range, overshoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 |  | V |  |  |  | not measured |
-| coarse range, overshoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 |  | V |  |  |  | not measured |
-| coarse range, overshoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 |  | V |  |  |  | not measured |
-| coarse range, undershoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 |  | V |  |  |  | not measured |
-| coarse range, undershoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 |  | V |  |  |  | not measured |
-| coarse range, undershoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 |  | V |  |  |  | not measured |
-| coarse range, undershoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 |  | V |  |  |  | not measured |
-| fine range, overshoot bit 2 within 10 percent | at least 0.45, at most 0.55 |  | V |  |  |  | not measured (stretch) |
-| fine range, overshoot bit 3 within 10 percent | at least 0.675, at most 0.825 |  | V |  |  |  | not measured (stretch) |
-| fine range, overshoot bit 4 within 10 percent | at least 0.9, at most 1.1 |  | V |  |  |  | not measured (stretch) |
-| fine range, undershoot bit 2 within 10 percent | at least 0.45, at most 0.55 |  | V |  |  |  | not measured (stretch) |
-| fine range, undershoot bit 3 within 10 percent | at least 0.675, at most 0.825 |  | V |  |  |  | not measured (stretch) |
-| fine range, undershoot bit 4 within 10 percent | at least 0.9, at most 1.1 |  | V |  |  |  | not measured (stretch) |
-| latch time after the first peak, latest bit, events of 1.3 times each nominal trip in both ranges | at least -30, at most 30 | 5.1989 | ns | fast | 4.6818 | 5.1989 | met on the schematic |
+| fine range, overshoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 | 0.27742 | V | slow sample 4 | 0.23716 | 0.27742 | met on the schematic |
+| fine range, overshoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 | 0.51984 | V | slow sample 3 | 0.4804 | 0.51984 | met on the schematic |
+| fine range, overshoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 | 0.83232 | V | slow sample 1 | 0.76934 | 0.83232 | met on the schematic |
+| fine range, overshoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0529 | V | slow sample 1 | 0.97329 | 1.0529 | met on the schematic |
+| fine range, undershoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 | 0.2028 | V | fast sample 2 | 0.2028 | 0.26679 | met on the schematic |
+| fine range, undershoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 | 0.56215 | V | slow sample 1 | 0.48043 | 0.56215 | met on the schematic |
+| fine range, undershoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 | 0.83215 | V | slow sample 1 | 0.73988 | 0.83215 | met on the schematic |
+| fine range, undershoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0528 | V | slow sample 1 | 0.97338 | 1.0528 | met on the schematic |
+| coarse range, overshoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 | 0.5336 | V | slow sample 1 | 0.47447 | 0.5336 | met on the schematic |
+| coarse range, overshoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0397 | V | slow sample 1 | 0.96066 | 1.0397 | met on the schematic |
+| coarse range, overshoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 | 1.6007 | V | slow sample 1 | 1.4776 | 1.6007 | met on the schematic |
+| coarse range, overshoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 | 1.9443 | V | tt sample 2 | 1.9443 | 2.0253 | met on the schematic |
+| coarse range, undershoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 | 0.42121 | V | fast sample 2 | 0.42121 | 0.53305 | met on the schematic |
+| coarse range, undershoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0799 | V | slow sample 1 | 0.961 | 1.0799 | met on the schematic |
+| coarse range, undershoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 | 1.6006 | V | slow sample 1 | 1.478 | 1.6006 | met on the schematic |
+| coarse range, undershoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 | 1.9444 | V | fast sample 4 | 1.9444 | 2.0251 | met on the schematic |
+| fine range, overshoot bit 2 within 10 percent | at least 0.45, at most 0.55 | 0.51984 | V | slow sample 3 | 0.4804 | 0.51984 | met on the schematic (stretch) |
+| fine range, overshoot bit 3 within 10 percent | at least 0.675, at most 0.825 | 0.83232 | V | slow sample 1 | 0.76934 | 0.83232 | missed on the schematic (stretch) |
+| fine range, overshoot bit 4 within 10 percent | at least 0.9, at most 1.1 | 1.0529 | V | slow sample 1 | 0.97329 | 1.0529 | met on the schematic (stretch) |
+| fine range, undershoot bit 2 within 10 percent | at least 0.45, at most 0.55 | 0.56215 | V | slow sample 1 | 0.48043 | 0.56215 | missed on the schematic (stretch) |
+| fine range, undershoot bit 3 within 10 percent | at least 0.675, at most 0.825 | 0.83215 | V | slow sample 1 | 0.73988 | 0.83215 | missed on the schematic (stretch) |
+| fine range, undershoot bit 4 within 10 percent | at least 0.9, at most 1.1 | 1.0528 | V | slow sample 1 | 0.97338 | 1.0528 | met on the schematic (stretch) |
+| latch time after the first peak, latest bit, events of 1.3 times each nominal trip in both ranges | at least -30, at most 30 | 9.7298 | ns | slow | 6.7046 | 9.7298 | met on the schematic |
 | bits set by 100 mV (amplitude) of 1 MHz ripple on the rail, both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| bits set by a 10 us joint ramp of VDDA and the rail with CLR released | at most 0 |  |  |  |  |  | not measured |
-| leading-polarity bits set by 1.3 V events of each polarity after the power-up ramp | at least 8, at most 8 |  |  |  |  |  | not measured |
+| bits set by a 10 us joint ramp of VDDA and the rail with CLR released | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| leading-polarity bits set by 1.3 V events of each polarity after the power-up ramp | at least 8, at most 8 | 8 |  | tt | 8 | 8 | met on the schematic |
 | bits at or above bit k set by one 0.5 ns spike of 1.5 times bit k's nominal trip | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| codes that are not thermometer codes, 16 amplitude steps per polarity and range | at most 0 |  |  |  |  |  | not measured |
-| largest voltage between two terminals of any transistor on ATT, the range switch node or a filter node, 2.5 V excursions of either polarity in both ranges | at most 3.6 | 3.5351 | V | fast | 2.9868 | 3.5351 | met on the schematic |
-| loss of the 20 MHz peak through the mirror filter | at most 3 | 3.3897 | % | slow | 3.2638 | 3.3897 | missed on the schematic |
-| phase margin of the reference loop | at least 45 | 80.233 | deg | fast | 80.233 | 83.511 | met on the schematic |
-| phase margin of the overshoot mirror filter | at least 45 | 87.371 | deg | fast | 87.371 | 88.379 | met on the schematic |
-| phase margin of the undershoot mirror filter | at least 45 | 91.6 | deg | fast | 91.6 | 96.432 | met on the schematic |
-| phase margin of the overshoot filter's offset servo | at least 45 | 79.254 | deg | fast | 79.254 | 80.094 | met on the schematic |
-| phase margin of the undershoot filter's offset servo | at least 45 | 81.071 | deg | fast | 81.071 | 83.313 | met on the schematic |
-| VDDA current, idle, from a transient | at most 0.8 | 0.58267 | mA | tt | 0.58267 | 0.58267 | met on the schematic |
+| codes that are not thermometer codes, 16 amplitude steps per polarity and range | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| largest voltage between two terminals of any transistor on ATT, the range switch node or a filter node, 2.5 V excursions of either polarity in both ranges | at most 3.6 | 3.5218 | V | fast | 2.9852 | 3.5218 | met on the schematic |
+| loss of the 20 MHz peak through the mirror filter | at most 3 | 1.9259 | % | slow | 1.1865 | 1.9259 | met on the schematic |
+| phase margin of the reference loop | at least 45 | 80.238 | deg | fast | 80.238 | 83.513 | met on the schematic |
+| phase margin of the overshoot mirror filter | at least 45 | 79.02 | deg | fast | 79.02 | 80.738 | met on the schematic |
+| phase margin of the undershoot mirror filter | at least 45 | 87.872 | deg | fast | 87.872 | 91.092 | met on the schematic |
+| phase margin of the overshoot filter's offset servo | at least 45 | 80.823 | deg | fast | 80.823 | 81.175 | met on the schematic |
+| phase margin of the undershoot filter's offset servo | at least 45 | 79.344 | deg | fast | 79.344 | 84.556 | met on the schematic |
+| VDDA current, idle, from a transient | at most 0.8 | 0.60403 | mA | tt | 0.60403 | 0.60403 | met on the schematic |
 | wrong code bits over a fixed event sequence in both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | wrong code bits over a fixed event sequence in both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | largest difference between the model's and the transistors' fine-range trip points | at most 10 |  | % |  |  |  | not measured |
@@ -80,13 +82,13 @@ The drawn attenuator (signoff/att.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest voltage between two terminals of any transistor on ATT or B of the drawn attenuator, 2.5 V excursions of either polarity in both ranges | at most 3.6 | 3.4953 | V | fast | 2.9721 | 3.4953 | met |
+| largest voltage between two terminals of any transistor on ATT or B of the drawn attenuator, 2.5 V excursions of either polarity in both ranges | at most 3.6 | 3.4954 | V | fast | 2.9721 | 3.4954 | met |
 
 The drawn overshoot bit (signoff/obit.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| loss of the 20 MHz first peak through the mirror filter of the drawn overshoot bit | at most 3 | 2.052 | % | slow | 0.82413 | 2.052 | met |
+| loss of the 20 MHz first peak through the mirror filter of the drawn overshoot bit | at most 3 | 1.2724 | % | fast | 1.015 | 1.2724 | met |
 
 ## Pins
 
