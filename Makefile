@@ -44,3 +44,25 @@ rules: layout
 # crossings of the specification's ranges beyond the signed-off corners, run outside CI
 crossings: setup
 	signoff run benches/crossings.toml
+
+.PHONY: plots
+
+RUN ?= build/signoff
+
+plots: setup
+	$(PYTHON) doc/plots.py $(RUN)
+
+.PHONY: model record-transfer record-frequency
+
+model: build/model/ledgewatch.osdi
+
+build/model/ledgewatch.osdi: model/ledgewatch.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# records of the model too long for CI
+record-transfer: setup model
+	$(PYTHON) benches/records.py transfer
+
+record-frequency: setup model
+	$(PYTHON) benches/records.py frequency

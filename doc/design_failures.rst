@@ -374,3 +374,16 @@ Circuit fault
    The first planted fault, the undershoot filter capacitor at a quarter of its area, left the spike row
    passing at every corner, so a shorter time constant alone does not let a 0.5 ns spike through. The fault
    is now the capacitor at four times its area, aimed at the filter loss.
+
+Comparator delay in the model
+   The model's first comparator was a threshold followed by one fixed delay, 12.4 ns from a step at the mean
+   overdrive of the bits at their trips. With it the transistors' overshoot bit 1 was still unset at the top
+   of its window at every corner, so row model_agreement read a miss. Steps into bit 1 of each polarity at tt
+   took 26.9, 16.2, 11.8 and 9.4 ns (overshoot) at 20, 50, 100 and 200 mV of overdrive, close to 7 ns plus
+   0.457 V ns over the overdrive, and no single delay fits the small lobes that set bit 1 and the large ones
+   that set bit 4. The model's comparator now integrates its overdrive and sets the latch when the integral
+   reaches comparator_charge, and its output follows the latch through a lag of comparator_delay. The bench
+   takes both from steps of 50 and 200 mV. In `signoff sim` of the model bench the largest difference was
+   then 7.5 percent at tt and at slow. At fast the transistors' undershoot bit 1 was already set by the
+   first event of its window, at 0.2028 V, against the model's 0.2282 V, so the row misses there and stays
+   pending.

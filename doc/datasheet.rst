@@ -1,0 +1,319 @@
+ledgewatch datasheet
+====================
+
+ledgewatch is a supply-transient-to-digital converter macro on IHP SG13G2. It watches a 3.3 V board rail
+for the 20 MHz ringing that system-level ESD couples in and latches a 4-bit thermometer code for each
+polarity, OVER[3:0] for overshoot and UNDER[3:0] for undershoot. It runs from the analog supply VDDA and
+draws no current from the watched rail beyond its coupling capacitor's. Every device is an sg13_hv
+transistor, an rppd resistor or a cap_cmim capacitor.
+
+A capacitive divider couples the rail's ringing onto ATT, which rests at VMID near half of VDDA. RANGE
+selects its ratio. Eight bit cells share ATT. Each cell passes ATT through a current-mirror filter
+capacitor, compares the filtered node with its own tap of a resistor ladder about VMID and sets a
+reset-dominant latch. The filter's capacitor is a small cap_cmim whose current a mirror multiplies, and its
+transconductance comes from a constant-gm core, so its time constant spreads mainly with the capacitor and
+the rppd sheet. The filter passes the first peak of the ringing and rejects a 0.5 ns spike. Overshoot bits
+have NMOS inputs and undershoot bits PMOS inputs. A bias block forces VREF across an rppd resistor to set
+the ladder currents, and a control block derives the clear, the range selection and the power-on hold.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 56
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDDA
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - VSS
+     - ground
+     - 0 V
+     - analog ground
+   * - RAIL
+     - input
+     - 3.3 V rail
+     - watched rail, a capacitive load of about 0.7 pF
+   * - VREF
+     - input
+     - 1.2 V
+     - reference from the chip's bandgap, gate load only
+   * - RANGE
+     - input
+     - VDDA CMOS
+     - low selects the fine range, high the coarse range
+   * - CLR
+     - input
+     - VDDA CMOS
+     - high holds every latch cleared
+   * - OVER[3:0]
+     - output
+     - VDDA CMOS
+     - overshoot code, high when set, OVER[0] holds the lowest trip
+   * - UNDER[3:0]
+     - output
+     - VDDA CMOS
+     - undershoot code, ordered as OVER
+
+Operating conditions
+--------------------
+
+The macro is characterized at three corners. The rail's DC level equals VDDA at each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 16 46
+
+   * - Corner
+     - Transistors
+     - VDDA
+     - Temperature
+     - Resistors, capacitors and HBT models
+   * - tt
+     - typical
+     - 3.3 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 3.0 V
+     - -40 C
+     - worst case (high values)
+   * - fast
+     - ff
+     - 3.6 V
+     - 125 C
+     - best case (low values)
+
+The testbenches drive the rail from an ideal source through 1 Ohm and 10 nH, VDDA through 1 Ohm, and
+VREF, RANGE and CLR through 1 kOhm with 1 ns edges. Each output drives 50 fF. An event is
+V_rail + A sin(2 pi 20 MHz t) exp(-t/50 ns), starting in either polarity.
+
+Codes and ranges
+----------------
+
+The excursion of an event is the departure of its first peak from the rail's DC level, measured at the
+RAIL pin. A bit sets when the excursion reaches its trip point and stays set until CLR or the power-on
+hold clears it. The four taps of each ladder lie at the same offsets from VMID in both ranges, and only
+the attenuator's ratio changes, so the coarse trips are twice the fine trips.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Bit
+     - Nominal trip, fine range (RANGE low, ratio 1/2)
+     - Nominal trip, coarse range (RANGE high, ratio 1/4)
+     - DC threshold at ATT, overshoot and undershoot
+   * - OVER[0], UNDER[0]
+     - 0.25 V
+     - 0.5 V
+     - 55.5 and 49.8 mV
+   * - OVER[1], UNDER[1]
+     - 0.5 V
+     - 1.0 V
+     - 140.5 and 135.5 mV
+   * - OVER[2], UNDER[2]
+     - 0.75 V
+     - 1.5 V
+     - 224.6 and 221.2 mV
+   * - OVER[3], UNDER[3]
+     - 1.0 V
+     - 2.0 V
+     - 309.5 and 306.9 mV
+
+The DC thresholds are those that the model bench finds at tt on the schematic of bias and the bits. They
+lie well below the first peak that a nominal trip puts on ATT, because the comparator must integrate its
+overdrive over the lobe before the latch sets, and the ladder taps are placed for that.
+
+A trip train raises the event amplitude by 4 percent per event from one step below bit 1's limit to one
+step above bit 4's, with the latches cleared only before the first event. A bit's trip point is the
+excursion of the first event that sets it, so it reads high by up to one step. The trip points are
+untrimmed and include mismatch.
+
+.. figure:: trip_transfer.png
+   :width: 100%
+
+   Bits set against excursion in both ranges, from the four trip trains of the CI run of commit 8e14a85,
+   four mismatch samples at each corner, on the whole circuit. The grey boxes are the limits of each
+   bit's trip, and a cross marks a code that is not a thermometer code.
+
+Electrical characteristics
+--------------------------
+
+Every figure in this section comes from the CI run of commit 8e14a85. In the whole circuit the attenuator
+and the overshoot bits are simulated from their extracted layouts, and bias, ctrl and the undershoot bits
+from their schematics with junction areas and estimated wire loads. The sign-off table calls these
+figures schematic figures. The drawn attenuator and the drawn overshoot bit are also simulated alone from
+their extractions, loaded as in the whole circuit. Least and greatest are taken over the corners and
+samples that a row runs. Typical is the value at tt, or the mean of the four samples at tt where a row
+has samples. The last three rows are not sign-off rows. They are read from the powerup bench's log and
+from BLK in the function bench's waveforms.
+
+.. include:: characteristics.rst
+
+.. figure:: filter_response.png
+   :width: 100%
+
+   Response of the mirror filter of bit 1 of each polarity from ATT to its filtered node at each corner,
+   and the overshoot filter's first peak against ATT's, from the filter bench of the CI run of commit
+   8e14a85 on the whole circuit. The grey line marks 20 MHz.
+
+.. figure:: latched_event.png
+   :width: 80%
+
+   A fine-range overshoot event of 1.3 times bit 4's nominal trip at tt, from the latency bench of the CI
+   run of commit 8e14a85 on the whole circuit. The blue line marks the first peak at RAIL and the red line
+   OVER[3]'s rise. RST clears the code at the end of the slot.
+
+.. figure:: trip_frequency.png
+   :width: 100%
+
+   Trip points against the ringing frequency, from the Verilog-A model's record-frequency run with the
+   parameters that the model bench extracts at tt. The decay time scales with the period, so every event rings for as many cycles as the
+   20 MHz stimulus.
+
+Power-up, clear and range
+-------------------------
+
+RST holds every latch cleared at power-up while VDDA rises faster than about 0.1 V/us, until VDDA exceeds
+about 2.7 V and VREF about 1.0 V, and then until a timer of a few microseconds has run, so that VMID and
+the offset servos have settled before the first event. The powerup bench ramps VDDA, the rail and VREF
+together from 0 V with CLR low, and the table of characteristics gives the time and the supply at which
+RST falls, the bits set during the ramp and the bits set by the first events after it.
+
+CLR is level-sensitive and reset-dominant. While it is high no bit can set. A bit whose comparator is
+still above its threshold when CLR falls sets at once, so the code read after a clear can reflect an
+event in progress.
+
+A RANGE edge raises an internal hold, BLK, that blocks every latch's set path, so a code latched before
+the edge can still be read after it and the charge offset that a change during ringing leaves on ATT sets
+no bit. An event that arrives during the hold sets nothing, so firmware should wait for the longest hold
+in the table of characteristics after changing RANGE. A range change needs no clear, because the free
+plate of the coarse capacitor rests at VMID in the fine range.
+
+Layout
+------
+
+The attenuator and one overshoot bit are drawn. Both pass DRC and LVS in signoff and are simulated from
+their extractions, which carry wiring capacitance only. The attenuator's capacitors are arrays of one
+unit cap_cmim, placed common-centroid with a ring of dummies. In the overshoot bit the comparator pair
+and its load are common-centroid, the mirror diode and its copies are interdigitated and the servo pair
+is common-centroid. The project's rule script measures the latch-up tie distance (LU.b) and the
+wide-metal spacing rules on both layouts.
+
+The sizes are the bounding boxes of the layouts that the CI run of commit 8e14a85 drew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block
+     - Width
+     - Height
+     - Area
+   * - attenuator (att)
+     - 167.3 um
+     - 142.7 um
+     - 23,867 um2
+   * - overshoot bit (obit)
+     - 98.7 um
+     - 103.8 um
+     - 10,241 um2
+
+The bias block, the control block and the undershoot bit are not drawn, so the macro has no floorplan
+and no total area yet.
+
+.. figure:: att_layout.png
+   :width: 100%
+
+   The drawn attenuator, build/layout/att.gds.
+
+.. figure:: obit_layout.png
+   :width: 80%
+
+   The drawn overshoot bit, build/layout/obit.gds.
+
+Model
+-----
+
+model/ledgewatch.va is a Verilog-A model of the macro with the same pins, compiled with OpenVAF. It holds the
+attenuator's two ratios and its high-pass, one first-order filter for each bit, each bit's DC threshold,
+a comparator that integrates its overdrive and sets the latch when the integral reaches a charge, followed
+by a fixed delay, reset-dominant latches with RST and BLK, and the power-on hold as a level of VDDA. The
+model bench of signoff/ledgewatch.toml extracts every parameter from short runs of the blocks at the
+corner and compares the model's fine trips with transistor trains stepped across a window around them.
+
+The records below use the model with the parameters that the model bench extracts at tt (`make
+record-transfer` and `make record-frequency`). The transfer record stepped 1 percent in both ranges and
+polarities with a clear between events, 904 events, and found no code that is not a thermometer code and
+no bit that drops out above its trip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Record
+     - Bit 1
+     - Bit 2
+     - Bit 3
+     - Bit 4
+   * - transfer, fine overshoot
+     - 0.2421 V
+     - 0.4705 V
+     - 0.6882 V
+     - 0.9098 V
+   * - transfer, fine undershoot
+     - 0.2258 V
+     - 0.4567 V
+     - 0.6814 V
+     - 0.8995 V
+   * - transfer, coarse overshoot
+     - 0.4607 V
+     - 0.8954 V
+     - 1.3097 V
+     - 1.7286 V
+   * - transfer, coarse undershoot
+     - 0.4297 V
+     - 0.8691 V
+     - 1.2939 V
+     - 1.7112 V
+   * - frequency, fine overshoot at 5 MHz
+     - 0.2054 V
+     - 0.4625 V
+     - 0.7011 V
+     - 0.9435 V
+   * - frequency, fine overshoot at 100 MHz
+     - 0.5664 V
+     - 0.8756 V
+     - 1.1554 V
+     - 1.4084 V
+
+The frequency record ran ten frequencies from 5 to 100 MHz in both ranges and polarities at 2 percent
+steps and found every bit set in every run. The trips are lowest between 7 and 14 MHz and rise steeply above
+40 MHz, where the filter and the comparator's integration take more of each lobe.
+
+Open items
+----------
+
+These items stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Reason
+   * - model agreement
+     - In `signoff sim` of the model bench the largest difference between the model's and the transistors'
+       fine trips was 7.5 percent at tt and at slow. At fast the transistors' undershoot bit 1 was set by
+       the first event of its window, at 0.2028 V, against the model's 0.2282 V, so that corner reads a
+       miss.
+   * - CPU time
+     - A trip train takes 6 to 9 CPU-minutes against a budget of 3, so the whole CI run would not fit
+       120 minutes on a 2-core machine.

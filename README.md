@@ -108,7 +108,7 @@ Only CLR and the power-on hold clear the codes. A RANGE edge blocks the latches'
 
 ## Use
 
-The project needs ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its
+The project needs ngspice 45, OpenVAF, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its
 venv module, and `signoff`, the project's sign-off tool. Only a `SIGNOFF PASS` verdict of `signoff run` is
 signed off. `make setup` builds a virtual environment under build/ with NumPy, pytest, gdstk and matplotlib,
 and every Python step runs from it.
@@ -123,16 +123,21 @@ and every Python step runs from it.
 | `make signoff` | every check of the whole circuit, as CI runs it (CI also runs signoff/att.toml and signoff/obit.toml) |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside CI |
 | `make stimuli` | rewrites the generated stimulus and probe files after a table or netlist changes |
+| `make model` | compiles the Verilog-A model, model/ledgewatch.va, with OpenVAF into build/model/ |
+| `make record-transfer` | the model's code against excursion at 1 percent steps in both ranges and polarities |
+| `make record-frequency` | the model's trips against the ringing frequency from 5 to 100 MHz |
+| `make plots RUN=build/signoff` | the datasheet's plots and its table of characteristics from a run's outputs |
 
 ## Files
 
 | Folder | Content |
 |---|---|
 | netlist | one subcircuit a file (att, bias, ctrl, obit, ubit) and the top, ledgewatch.sp |
-| benches | the ngspice decks, their shared parts in lib, the event tables (stimuli.py), the measurements (measure.py, netlists.py) and the crossing configuration |
+| model | the Verilog-A model of the macro |
+| benches | the ngspice decks, their shared parts in lib, the event tables (stimuli.py), the measurements (measure.py, netlists.py), the model bench (model.py), the model records (records.py) and the crossing configuration |
 | layout | one gdstk script a drawn block, their shared drawing helpers (drawing.py), the plot script and the rule script |
 | signoff | the configurations of the whole circuit and of the drawn blocks, their copies of the locked limits, and the pending list |
 | tests | pytest tests of the measurements and the rule script, their cases, and the planted faults |
-| doc | the design review, the design failures and the layout plots |
+| doc | the datasheet, its plots and their script, the design review and the design failures |
 
 What is not built or not met yet is listed in `signoff/pending`, which CI prints.
