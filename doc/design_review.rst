@@ -151,10 +151,10 @@ otherwise:
      - a sigma of 3.14 and 2.18 mV, against 3.05 mV from the kit's Avt
    * - offset_ubit, eight mismatch samples
      - 7.15, 0.36, -0.64, -0.07, 2.47, 1.10, 3.90 and 2.15 mV, a sigma of 2.54 mV
-   * - att_stress of signoff/att.toml, extracted att, CI run of commit 5390a1d
+   * - att_stress of signoff/att.toml, extracted att, CI run of commit 8e14a85
      - 2.972 to 3.495 V over the three corners, the largest at fast
-   * - obit_filter of signoff/obit.toml, extracted obit, CI run of commit 5390a1d
-     - 0.824 to 2.052 percent over the three corners, the largest at slow
+   * - obit_filter of signoff/obit.toml, extracted obit, CI run of commit 8e14a85
+     - 1.015 to 1.272 percent over the three corners, the largest at fast
    * - stability at the crossings ff 3.0 V 125 C and ss 3.6 V 125 C
      - every margin 79 deg or more at both
 
@@ -197,3 +197,33 @@ slow corner itself (ss, 3.0 V, -40 C) is one of CI's corners. That run gave SIGN
 Every crossing figure is met. An earlier run of commit 5fdb5b0 simulated the overshoot bit's schematic
 without its wiring and lost 3.1 to 4.0 percent of the peak in the overshoot filter at the four crossings,
 so the filter loss of the whole circuit is judged on the drawn bit.
+
+The Verilog-A model was then compared with the transistors by its own bench (`signoff sim` of the model
+bench at each corner, on commit 436b162 less its last edits of documents).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A comparator with one fixed delay, 12.4 ns at the mean overdrive of the trips, left the transistors'
+       bit 1 unset at the top of its window at every corner.
+     - serious
+     - The model's comparator integrates its overdrive to a charge and then adds a fixed delay, both taken
+       from steps of 50 and 200 mV (0.452 V ns and 6.76 ns at tt).
+     - model bench, 7.5 percent at tt and at slow
+   * - At fast the transistors' undershoot bit 1 trips at or below 0.2028 V against the model's 0.2282 V.
+     - serious
+     - none yet, the comparator law is one for both polarities and fitted at 50 and 200 mV, while bit 1
+       trips on overdrives near 20 mV
+     - open in signoff/pending
+   * - The model's trips must follow a slip in the ladders.
+     - minor
+     - The model bench's short form, model_trips, prints the model's own fine trips against the fine
+       windows, and a planted fault draws a lower ladder segment at a tenth of its length.
+     - rows model_fine_over_1 to model_fine_under_4, fault bias_ladder_segment (under bit 2 at 0.257 V at
+       tt in `signoff sim` on a patched copy)
+
