@@ -14,8 +14,9 @@ buffer's drains and the comparator's are cascoded, so that (N+1)C is about two t
 at the filter node. An offset servo with a time constant near 2 us holds the filter node on ATT. The
 filter passes the 20 MHz ringing and rejects a 0.5 ns spike.
 
-The attenuator and one overshoot bit are drawn (layout/), and the whole circuit simulates the drawn
-attenuator's extraction. The plots are doc/att_layout.png and doc/obit_layout.png.
+The attenuator and one overshoot bit are drawn (layout/), and the whole circuit simulates the extraction of
+both. The plots are doc/att_layout.png and doc/obit_layout.png. The datasheet, doc/datasheet.rst, gives the
+characteristics over the corners, and model/ledgewatch.va is the macro's behavioural model in Verilog-A.
 
 ```
  RAIL --R_in--C1--+-- ATT --+------------ 4 x obit (nmos input) ---- OVER[3:0]
