@@ -139,14 +139,14 @@ untrimmed and include mismatch.
 .. figure:: trip_transfer.png
    :width: 100%
 
-   Bits set against excursion in both ranges, from the four trip trains of the CI run of commit 8e14a85,
+   Bits set against excursion in both ranges, from the four trip trains of the CI run of commit 42e7322,
    four mismatch samples at each corner, on the whole circuit. The grey boxes are the limits of each
    bit's trip, and a cross marks a code that is not a thermometer code.
 
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run of commit 8e14a85. In the whole circuit the attenuator
+Every figure in this section comes from the CI run of commit 42e7322. In the whole circuit the attenuator
 and the overshoot bits are simulated from their extracted layouts, and bias, ctrl and the undershoot bits
 from their schematics with junction areas and estimated wire loads. The sign-off table calls these
 figures schematic figures. The drawn attenuator and the drawn overshoot bit are also simulated alone from
@@ -162,13 +162,13 @@ from BLK in the function bench's waveforms.
 
    Response of the mirror filter of bit 1 of each polarity from ATT to its filtered node at each corner,
    and the overshoot filter's first peak against ATT's, from the filter bench of the CI run of commit
-   8e14a85 on the whole circuit. The grey line marks 20 MHz.
+   42e7322 on the whole circuit. The grey line marks 20 MHz.
 
 .. figure:: latched_event.png
    :width: 80%
 
    A fine-range overshoot event of 1.3 times bit 4's nominal trip at tt, from the latency bench of the CI
-   run of commit 8e14a85 on the whole circuit. The blue line marks the first peak at RAIL and the red line
+   run of commit 42e7322 on the whole circuit. The blue line marks the first peak at RAIL and the red line
    OVER[3]'s rise. RST clears the code at the end of the slot.
 
 .. figure:: trip_frequency.png
@@ -207,7 +207,7 @@ and its load are common-centroid, the mirror diode and its copies are interdigit
 is common-centroid. The project's rule script measures the latch-up tie distance (LU.b) and the
 wide-metal spacing rules on both layouts.
 
-The sizes are the bounding boxes of the layouts that the CI run of commit 8e14a85 drew.
+The sizes are the bounding boxes of the layouts that the CI run of commit 42e7322 drew.
 
 .. list-table::
    :header-rows: 1
@@ -310,10 +310,10 @@ These items stand in signoff/pending.
    * - Item
      - Reason
    * - model agreement
-     - In `signoff sim` of the model bench the largest difference between the model's and the transistors'
-       fine trips was 7.5 percent at tt and at slow. At fast the transistors' undershoot bit 1 was set by
-       the first event of its window, at 0.2028 V, against the model's 0.2282 V, so that corner reads a
-       miss.
+     - In the CI run of commit 42e7322 the largest difference between the model's and the transistors'
+       fine trips was 7.52 percent at tt and 7.53 percent at slow. At fast the transistors' undershoot bit 1
+       was set by the first event of its window, at 0.2028 V, against the model's 0.2282 V, so that corner
+       reads a miss.
    * - CPU time
      - A trip train takes 6 to 9 CPU-minutes against a budget of 3, so the whole CI run would not fit
        120 minutes on a 2-core machine.

@@ -30,7 +30,7 @@ characteristics over the corners, and model/ledgewatch.va is the macro's behavio
 ## Results
 
 The tables are spec/table.md of the three configurations in one run of `.ci/run` in a clean clone of commit
-8e14a85 with an empty HOME, which took 87 minutes on 8 cores. In the whole circuit the attenuator and the
+42e7322 with an empty HOME, which took 79 minutes on 8 cores. In the whole circuit the attenuator and the
 overshoot bits are simulated from their extracted layouts and bias, ctrl and ubit from their schematics with
 junction areas and estimated wire loads. The sign-off tool labels every row of the whole circuit "on the
 schematic", so there that label means partly extracted. The drawn blocks' own rows are on their extracted
@@ -77,7 +77,15 @@ blocks, so it is not a sign-off.
 | VDDA current, idle, from a transient | at most 0.8 | 0.60403 | mA | tt | 0.60403 | 0.60403 | met on the schematic |
 | wrong code bits over a fixed event sequence in both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | wrong code bits over a fixed event sequence in both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| largest difference between the model's and the transistors' fine-range trip points | at most 10 |  | % |  |  |  | not measured |
+| largest difference between the model's and the transistors' fine-range trip points | at most 10 | 999 | % | fast | 7.5161 | 999 | missed on the schematic |
+| the model's fine overshoot bit 1 trip, with parameters from block runs at the corner | at least 0.1875, at most 0.3125 | 0.23733 | V | fast | 0.23733 | 0.25669 | met on the schematic |
+| the model's fine overshoot bit 2 trip, with parameters from block runs at the corner | at least 0.4, at most 0.6 | 0.48078 | V | tt | 0.48078 | 0.49985 | met on the schematic |
+| the model's fine overshoot bit 3 trip, with parameters from block runs at the corner | at least 0.6, at most 0.9 | 0.71143 | V | tt | 0.71143 | 0.71166 | met on the schematic |
+| the model's fine overshoot bit 4 trip, with parameters from block runs at the corner | at least 0.8, at most 1.2 | 0.93641 | V | fast | 0.93641 | 0.93651 | met on the schematic |
+| the model's fine undershoot bit 1 trip, with parameters from block runs at the corner | at least 0.1875, at most 0.3125 | 0.2282 | V | tt | 0.2282 | 0.23733 | met on the schematic |
+| the model's fine undershoot bit 2 trip, with parameters from block runs at the corner | at least 0.4, at most 0.6 | 0.46229 | V | tt | 0.46229 | 0.48071 | met on the schematic |
+| the model's fine undershoot bit 3 trip, with parameters from block runs at the corner | at least 0.6, at most 0.9 | 0.71143 | V | tt | 0.71143 | 0.71166 | met on the schematic |
+| the model's fine undershoot bit 4 trip, with parameters from block runs at the corner | at least 0.8, at most 1.2 | 0.93643 | V | fast | 0.93643 | 0.93651 | met on the schematic |
 
 The drawn attenuator (signoff/att.toml):
 
