@@ -32,7 +32,6 @@ GAIN_FIT_SPAN = 200e-9
 SWEEP = 0.65
 SWEEP_STEP = 1e-3
 LEAST_SWING = 1.0
-CHAIN_STEP = 0.05e-9
 DELAY_RELEASE = 40e-9
 DELAY_STEP_AT = 100e-9
 DELAY_EDGE = 0.5e-9
@@ -72,29 +71,6 @@ def lowpass(time, values, tau):
 def highpass(time, values, tau):
     """The model's attenuator high-pass, the input less its lagged copy."""
     return values - lowpass(time, values, tau)
-
-
-def chain_gain(highpass_tau, filter_tau):
-    """First peak at a bit's filter node per volt of first peak at the rail, for the model's high-pass and filter
-    without the attenuator's ratio."""
-    omega = 2 * math.pi * stimuli.RING_HZ
-    time = np.arange(0, stimuli.PERIOD, CHAIN_STEP)
-    source = np.sin(omega * time) * np.exp(-time / stimuli.RING_DECAY)
-    filtered = lowpass(time, highpass(time, source, highpass_tau), filter_tau)
-    return measure.first_peak(time, filtered, 0, 1)[0] / measure.first_peak(time, source, 0, 1)[0]
-
-
-def trip_overdrive(parameters, polarity):
-    """Mean over the bits of the overdrive at the filter node that the model's linear chain gives at each
-    nominal fine trip."""
-    side = SIDE[polarity]
-    overdrives = []
-    for bit, nominal in enumerate(stimuli.FINE_TRIPS):
-        gain = chain_gain(parameters["highpass_tau"], parameters[f"tau_{side}{bit}"])
-        overdrives.append(nominal * parameters["ratio_fine"] * gain - parameters[f"threshold_{side}{bit}"])
-    if min(overdrives) <= 0:
-        raise BenchError(f"a {side}shoot bit's threshold lies above its filtered peak at the nominal trip")
-    return float(np.mean(overdrives))
 
 
 def fit_highpass(time, rail, att, start, span):

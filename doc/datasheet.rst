@@ -127,7 +127,8 @@ the attenuator's ratio changes, so the coarse trips are twice the fine trips.
      - 2.0 V
      - 309.5 and 306.9 mV
 
-The DC thresholds are those that the model bench finds at tt on the schematic of bias and the bits. They
+The DC thresholds are those that the model bench printed at tt in the CI run of commit 42e7322, from block
+runs on the schematic of bias and the undershoot bit and the extracted overshoot bit. They
 lie well below the first peak that a nominal trip puts on ATT, because the comparator must integrate its
 overdrive over the lobe before the latch sets, and the ladder taps are placed for that.
 
@@ -249,8 +250,8 @@ by a fixed delay, reset-dominant latches with RST and BLK, and the power-on hold
 model bench of signoff/ledgewatch.toml extracts every parameter from short runs of the blocks at the
 corner and compares the model's fine trips with transistor trains stepped across a window around them.
 
-The records below use the model with the parameters that the model bench extracts at tt (`make
-record-transfer` and `make record-frequency`). The transfer record stepped 1 percent in both ranges and
+The records below come from the model alone, with the parameters that the model bench extracts at tt, run
+by `make record-transfer` and `make record-frequency` on commit 436b162. The transfer record stepped 1 percent in both ranges and
 polarities with a clear between events, 904 events, and found no code that is not a thermometer code and
 no bit that drops out above its trip.
 

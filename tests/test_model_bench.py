@@ -176,27 +176,6 @@ def test_comparator_delay_without_a_wave_fails(tmp_path):
         model.extract_delay(tmp_path, 0.05, 0.05)
 
 
-def test_chain_gain_of_the_high_pass_and_filter():
-    assert model.chain_gain(1.0, 1e-15) == pytest.approx(1.0, abs=1e-4)
-    # an 80 ns high-pass removes 7 to 10 percent of the first peak
-    assert 0.90 < model.chain_gain(80e-9, 1e-15) < 0.93
-    assert model.chain_gain(80e-9, 1.3e-9) < model.chain_gain(80e-9, 1e-15) - 0.002
-
-
-def test_overdrive_at_the_nominal_trips():
-    parameters = {"ratio_fine": 0.5, "highpass_tau": 1.0}
-    for bit, threshold in enumerate([0.1, 0.2, 0.3, 0.4]):
-        parameters[f"tau_over{bit}"] = 1e-15
-        parameters[f"threshold_over{bit}"] = threshold
-        parameters[f"tau_under{bit}"] = 1e-15
-        parameters[f"threshold_under{bit}"] = threshold / 2
-    assert model.trip_overdrive(parameters, 1) == pytest.approx(0.0625, abs=1e-4)
-    assert model.trip_overdrive(parameters, -1) == pytest.approx(0.1875, abs=1e-4)
-    parameters["threshold_over3"] = 0.6
-    with pytest.raises(model.BenchError):
-        model.trip_overdrive(parameters, 1)
-
-
 def test_grid_holds_the_trip_train_of_either_polarity():
     values = model.grid(1)
     assert values == model.grid(-1)
