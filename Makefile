@@ -2,6 +2,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 CONFIG = signoff/ledgewatch.toml
 CORNER ?= tt
+JOBS ?= 8
 
 .PHONY: setup test stimuli demo bench signoff crossings clean
 
@@ -13,7 +14,7 @@ $(VENV)/ready:
 	$(VENV)/bin/pip install --quiet numpy pytest gdstk matplotlib
 	touch $@
 
-test: setup
+test: setup model
 	$(PYTHON) -m pytest -q tests
 
 stimuli: setup
@@ -66,3 +67,22 @@ record-transfer: setup model
 
 record-frequency: setup model
 	$(PYTHON) benches/records.py frequency
+
+.PHONY: record-methods
+
+# two slow samples of the fine undershoot trips found three ways, run outside CI
+record-methods: setup layout
+	signoff sim benches/methods.toml trip_fine_under ascending_fine_under landed_fine_under --corner slow --samples 2 --out build/signoff/methods
+
+.PHONY: record-spread
+
+# sixteen mismatch samples of the fine undershoot trips at the fast corner, run outside CI
+record-spread: setup layout
+	signoff sim $(CONFIG) trip_fine_under --corner fast --samples 16 -j $(JOBS) --out build/signoff/spread
+	$(PYTHON) doc/plots.py build/signoff/spread --spread fast
+
+.PHONY: cpu
+
+# run time of every bench from the folders of a run
+cpu: setup
+	$(PYTHON) benches/cpu.py $(RUN)

@@ -1,6 +1,8 @@
 import math
 import os
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -152,7 +154,8 @@ def ring_slots(bench):
     return [(i, s) for i, s in enumerate(bench.slots) if s.kind == "ring"]
 
 
-def measure_trip(bench, wave):
+def train_events(bench, wave):
+    """Pin excursion and code of each event of a rising train that the run reached."""
     need(wave, "time", "v(rail)")
     entries = ring_slots(bench)
     polarity = slot_polarity(entries[0][1])
@@ -171,12 +174,114 @@ def measure_trip(bench, wave):
     if len(codes) < len(entries) and not (codes and all(codes[-1])):
         raise MeasureError(f"the run ended at {end * 1e6:.3f} us, after {len(codes)} of {len(entries)} events, "
                            "before every bit was set")
+    return [abs(slot.excursion) for _, slot in entries[:len(codes)]], excursions, codes
+
+
+def measure_trip(bench, wave):
+    _, excursions, codes = train_events(bench, wave)
     return {f"bit{i + 1}_v": v for i, v in enumerate(trip_points(excursions, codes))}
+
+
+def own_grid_trips(targets, excursions, codes, grids):
+    """Each bit's trip from a rising train that holds every grid's events: the pin excursion of the first
+    event of the bit's own grid that sets it, the lowest event's excursion if that one does, 9.99 if none."""
+    result = []
+    for bit, values in enumerate(grids):
+        own = [n for n, target in enumerate(targets) if any(abs(target / v - 1) < 1e-6 for v in values)]
+        if not own:
+            raise MeasureError(f"the train holds no event of bit {bit + 1}'s grid")
+        hits = [n for n in own if codes[n][bit]]
+        result.append(excursions[hits[0]] if hits else NEVER_SET)
+    return result
+
+
+def measure_ascending(bench, wave, search):
+    targets, excursions, codes = train_events(bench, wave)
+    return {f"bit{i + 1}_v": v for i, v in enumerate(own_grid_trips(targets, excursions, codes, search.grids))}
 
 
 def event_lines(excursions, codes):
     return [f"event {i} excursion {e:.4f} code {''.join(str(b) for b in code)}"
             for i, (e, code) in enumerate(zip(excursions, codes))]
+
+
+@dataclass(frozen=True)
+class Event:
+    number: int
+    bit: int
+    index: int
+    target: float
+    excursion: float
+    code: tuple
+
+
+RECORD = re.compile(r"^event (\d+) bit ([1-4]) index (\d+) target (\S+)$")
+
+
+def read_search(folder, search):
+    """Every event of a search run: the deck's record of it, its excursion at the pin and its code at the read."""
+    folder = Path(folder)
+    log = folder / "search.txt"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such file")
+    records = []
+    for line in log.read_text().splitlines():
+        match = RECORD.match(line.strip())
+        if not match:
+            raise MeasureError(f"{log}: unreadable record '{line}'")
+        number, bit, index, target = int(match[1]), int(match[2]), int(match[3]), float(match[4])
+        if number != len(records):
+            raise MeasureError(f"{log}: event {number} is out of order")
+        values = search.grids[bit - 1]
+        if index >= len(values) or abs(values[index] / target - 1) > 1e-5:
+            raise MeasureError(f"{log}: event {number} lies off bit {bit}'s grid")
+        records.append((number, bit, index, target))
+    if not records:
+        raise MeasureError(f"{log}: no event")
+    wave = load_wave(folder / "wave.txt")
+    need(wave, "time", "v(rail)")
+    events = []
+    for number, bit, index, target in records:
+        start = search.start(number)
+        excursion, _ = first_peak(wave["time"], wave["v(rail)"], start, search.polarity)
+        code = bits_at(wave, code_names(search.polarity), start + stimuli.READ_AT)
+        events.append(Event(number, bit, index, target, excursion, code))
+    return events
+
+
+def bracket(events, bit, count):
+    """Lowest grid index that sets the bit, from the events on its grid, with the events at that index
+    and the one below it. A larger excursion that leaves unset a bit that a smaller one set, or a gap
+    between the two, leaves the trip undecided, which fails."""
+    own = [e for e in events if e.bit == bit]
+    settings = [e for e in own if e.code[bit - 1]]
+    clears = [e for e in own if not e.code[bit - 1]]
+    if settings and clears and max(e.index for e in clears) > min(e.index for e in settings):
+        raise MeasureError(f"bit {bit} is set at a lower event than one that leaves it unset")
+    lowest = min(settings, key=lambda e: e.index) if settings else None
+    highest = max(clears, key=lambda e: e.index) if clears else None
+    found = lowest.index if lowest else count
+    if found > 0 and (highest is None or highest.index != found - 1):
+        raise MeasureError(f"bit {bit}'s search left its trip undecided")
+    return found, lowest, highest
+
+
+def search_trips(events, search):
+    """Each bit's trip: the pin excursion of the lowest grid event that sets it. A bit set by the lowest
+    event of its grid prints that excursion, and one that no event sets prints 9.99."""
+    result = []
+    for bit, values in enumerate(search.grids, start=1):
+        found, lowest, _ = bracket(events, bit, len(values))
+        result.append(NEVER_SET if lowest is None else lowest.excursion)
+    return result
+
+
+def measure_search(search, folder):
+    events = read_search(folder, search)
+    for event in events:
+        print(f"event {event.number} bit {event.bit} index {event.index} excursion {event.excursion:.4f} "
+              f"code {''.join(map(str, event.code))}")
+    return {f"bit{i + 1}_v": v for i, v in enumerate(search_trips(events, search))}
 
 
 def measure_latency(bench, wave):
@@ -534,12 +639,16 @@ def run(name, folder):
         return measure_offset(folder)
     if name == "obit_filter":
         return measure_obit_filter(stimuli.bench("filter"), load_wave(folder / "wave.txt"))
+    if name in stimuli.SEARCHES:
+        return measure_search(stimuli.search_bench(name, *stimuli.SEARCHES[name]), folder)
     bench = stimuli.bench(name)
     wave = load_wave(folder / "wave.txt")
+    if name.startswith("ascending_"):
+        return measure_ascending(bench, wave, stimuli.search_bench("trip_fine_under", -1, False))
+    if name.startswith("landed_"):
+        return measure_trip(bench, wave)
     if name == "filter":
         return measure_filter(bench, wave, folder)
-    if name.startswith("trip_"):
-        return measure_trip(bench, wave)
     if name not in MEASURES:
         raise MeasureError(f"no measurement for bench {name}")
     return MEASURES[name](bench, wave)

@@ -4,6 +4,7 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,32 +17,41 @@ import stimuli  # noqa: E402
 
 MODEL_CHIP = ROOT / "benches" / "lib" / "chip_model.sp"
 CHIP = ROOT / "benches" / "lib" / "chip.sp"
-EVENTS = ROOT / "benches" / "lib" / "events.sp"
 
 OPTIONS = ".option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-10 klu chgtol=1e-16"
 BITS = 4
 POLARITIES = (1, -1)
-SIDE = {1: "over", -1: "under"}
+SIDE = stimuli.SIDE
 
-TRAIN_MINIMUM = 0.1875
-TRAIN_MAXIMUM = 1.2
-GAIN_EXCURSIONS = (0.5, 1.0)
-GAIN_EVENTS = (100e-9, 600e-9)
-GAIN_SELECT_AT = 350e-9
+# rst is released for a clear's width before the events, so its kick on att has decayed when they start
+GAIN_RELEASE = 30e-9
+GAIN_RELEASE_END = GAIN_RELEASE + stimuli.CLEAR_WIDTH
+# fine events at the middle of the fine range for the ratio and at bit 4 of each polarity for the taps' coupling
+GAIN_RATIO_EVENT = (0.5, 200e-9)
+GAIN_COUPLING_EVENTS = {1: (1.0, 450e-9), -1: (-1.0, 700e-9)}
+GAIN_SELECT_AT = 950e-9
+GAIN_COARSE_EVENT = (1.0, 1200e-9)
+GAIN_STOP = 1450e-9
 GAIN_FIT_SPAN = 200e-9
+GRID = 0.1e-9
 SWEEP = 0.65
 SWEEP_STEP = 1e-3
 LEAST_SWING = 1.0
-DELAY_RELEASE = 40e-9
-DELAY_STEP_AT = 100e-9
+DELAY_RELEASE = 20e-9
+DELAY_STEP_AT = 60e-9
 DELAY_EDGE = 0.5e-9
-DELAY_STOP = 200e-9
-DELAY_OVERDRIVES = (0.05, 0.2)
+DELAY_STOP = 150e-9
+DELAY_MAX_STEP = 0.2e-9
+# the lobes that set bits 1 to 4 peak at 40 to 80 mV of overdrive, and their flanks hold less
+DELAY_OVERDRIVES = (0.02, 0.04, 0.08)
+RAMP = 10e-6
+RANGE_EDGE_AT = 30e-6
+CONTROL_STOP = 34e-6
+CONTROL_MAX_STEP = 20e-9
+MODEL_GRID_STEP = 1.005
 MODEL_MAX_STEP = 0.2e-9
 
-# three steps below the model's trip, so a transistor trip two steps below it (8 percent) is still resolved
-WINDOW_BELOW = 3
-WINDOW_ABOVE = 2
+AGREEMENT_FIGURE = "model.trip_error_pct"
 MISS = 999.0
 
 
@@ -129,6 +139,17 @@ def switch_point(sweep, node):
     return float(sweep[index] + fraction * (sweep[index + 1] - sweep[index]))
 
 
+def passing(time, values, start):
+    """First time after start at which values pass through zero in either direction, interpolated."""
+    selected = time >= start
+    t, v = time[selected], values[selected]
+    changes = np.nonzero(np.sign(v[:-1]) != np.sign(v[1:]))[0]
+    if len(v) < 2 or v[0] == 0 or len(changes) == 0:
+        raise BenchError(f"the signal does not pass through its level after {start * 1e9:.0f} ns")
+    index = changes[0]
+    return float(t[index] + (t[index + 1] - t[index]) * v[index] / (v[index] - v[index + 1]))
+
+
 def rise_time(time, values, level, start):
     """First time after start at which values rise through level, interpolated."""
     selected = time >= start
@@ -142,99 +163,72 @@ def rise_time(time, values, level, start):
     return float(t[index - 1] + (t[index] - t[index - 1]) * (-v[index - 1]) / (v[index] - v[index - 1]))
 
 
-# trains and windows
+# searches and comparison
 
-def grid(polarity):
-    """Nominal excursions of the fine trip train without its gap, extended down by a window, the grid that
-    every train here steps on."""
-    slots = stimuli.train(polarity, False, grid_minimum(), TRAIN_MAXIMUM)
-    return [abs(s.excursion) for s in slots]
-
-
-def grid_minimum():
-    return TRAIN_MINIMUM / stimuli.STEP ** WINDOW_BELOW
+def model_search(polarity):
+    """Cleared-event search of the model's fine trips, over each binding row's window on the fine grid."""
+    grids = [stimuli.grid(low, high, MODEL_GRID_STEP) for low, high in stimuli.trip_windows(polarity, False)]
+    return stimuli.Search(f"model_{SIDE[polarity]}", polarity, False, grids, max_step=MODEL_MAX_STEP)
 
 
-def grid_index(values, excursion):
-    ratios = np.abs(np.log(np.array(values) / excursion))
-    index = int(np.argmin(ratios))
-    if ratios[index] > math.log(stimuli.STEP) / 4:
-        raise BenchError(f"excursion {excursion:.4f} V lies off the train's grid")
-    return index
+def agreement_limit(limits=stimuli.LIMITS):
+    """The largest trip error that the agreement row allows, as a fraction."""
+    rows = [row for row in tomllib.loads(Path(limits).read_text())["spec"] if row.get("figure") == AGREEMENT_FIGURE]
+    if len(rows) != 1 or not 0 < rows[0].get("max", 0) < 100:
+        raise BenchError(f"the limits hold no single row with a percentage maximum for {AGREEMENT_FIGURE}")
+    return rows[0]["max"] / 100
 
 
-def windows(values, model_trips):
-    """Grid indices of each bit's window about the model's trip, or None for a trip the grid cannot hold."""
+def transistor_window(values, model, limit):
+    """The specification's grid events that can end a bracket passing the limit about a model trip: from the
+    lowest at or above model / (1 + limit) to the highest at or below model / (1 - limit). A transistor trip
+    set by the window's lowest event, or not by its highest, then fails the limit at either end. A model trip
+    beyond the grid keeps the two events at that end."""
+    low = next((i for i, v in enumerate(values) if v >= model / (1 + limit) * (1 - 1e-9)), len(values) - 1)
+    high = max((i for i, v in enumerate(values) if v <= model / (1 - limit) * (1 + 1e-9)), default=0)
+    low = min(low, len(values) - 2)
+    return values[low:max(high, low + 1) + 1]
+
+
+def transistor_search(polarity, trips, limit):
+    """Cleared-event search of the transistors' fine trips, each bit over a window of the specification's grid
+    about the model's trip."""
+    windows = stimuli.trip_windows(polarity, False)
+    if len(trips) != len(windows):
+        raise BenchError(f"{len(trips)} model trips against {len(windows)} bits")
+    grids = [transistor_window(stimuli.grid(low, high), trip, limit) for (low, high), trip in zip(windows, trips)]
+    return stimuli.Search(f"transistor_{SIDE[polarity]}", polarity, False, grids)
+
+
+def model_trips(events, search):
+    """Each bit's model trip, the pin excursion of the lowest event that sets it (9.99 V if none does), and
+    whether it lies inside the model's grid."""
     result = []
-    for trip in model_trips:
-        if trip in (0.0, measure.NEVER_SET):
-            result.append(None)
-            continue
-        index = grid_index(values, trip)
-        low, high = index - WINDOW_BELOW, index + WINDOW_ABOVE
-        result.append(range(low, high + 1) if low >= 0 and high < len(values) else None)
-    return result
-
-
-def window_slots(polarity, values, bit_windows):
-    """Slots of a train that holds exactly the windows' events, rising, with no clear between them."""
-    wanted = sorted({i for w in bit_windows if w is not None for i in w})
-    if not wanted:
-        raise BenchError("no bit has a window to simulate")
-    gaps = []
-    if wanted[0] > 0:
-        gaps.append((0.0, values[wanted[0]] * math.sqrt(stimuli.STEP)))
-    for previous, following in zip(wanted, wanted[1:]):
-        if following > previous + 1:
-            gaps.append((values[previous] / math.sqrt(stimuli.STEP), values[following] * math.sqrt(stimuli.STEP)))
-    # the train always ends with the first value past its maximum, so the maximum sits half a step under the last event
-    maximum = values[wanted[-1]] / stimuli.STEP ** 1.5
-    slots = stimuli.train(polarity, False, grid_minimum(), maximum, gaps=gaps, clear=False)
-    got = [abs(s.excursion) for s in slots]
-    if len(got) != len(wanted) or not np.allclose(got, [values[i] for i in wanted], rtol=1e-9):
-        raise BenchError("the windowed train does not step on the grid's events")
-    return slots, wanted
-
-
-def window_trips(excursions, codes, indices, bit_windows):
-    """Each bit's transistor trip from a windowed train: the excursion of the first event that set it, if that
-    event and the one before it lie in the bit's own window. Otherwise None and the reason."""
-    if len(excursions) != len(codes) or len(codes) > len(indices):
-        raise BenchError("the windowed train has unequal event, code and grid counts")
-    result = []
-    for bit, window in enumerate(bit_windows):
-        if window is None:
-            result.append((None, "no window, since the model's own trip lies outside its train"))
-            continue
-        hits = [n for n, code in enumerate(codes) if code[bit]]
-        if not hits:
-            result.append((None, "never set in the train"))
-        elif indices[hits[0]] not in window:
-            where = "below" if indices[hits[0]] < window[0] else "above"
-            result.append((None, f"set {where} its window, at {excursions[hits[0]]:.4f} V"))
-        elif hits[0] == 0 or indices[hits[0] - 1] not in window:
-            result.append((None, f"set by the first event of its window, at {excursions[hits[0]]:.4f} V"))
+    for bit, values in enumerate(search.grids, start=1):
+        found, lowest, _ = measure.bracket(events, bit, len(values))
+        if lowest is None:
+            result.append((measure.NEVER_SET, False))
         else:
-            result.append((excursions[hits[0]], ""))
+            result.append((lowest.excursion, 0 < found))
     return result
 
 
-def trip_error(model, transistor):
-    if transistor is None or model is None or transistor <= 0:
-        return MISS
-    return 100 * abs(model - transistor) / transistor
-
-
-def compare(side, model_trips, results):
-    """Each bit's error in percent of the transistor trip, with a line for every bit missed in its window."""
-    if len(model_trips) != len(results):
-        raise BenchError(f"{len(model_trips)} model trips against {len(results)} transistor trips")
-    errors, misses = [], []
-    for bit, (model, (trip, reason)) in enumerate(zip(model_trips, results), start=1):
-        errors.append(trip_error(model, trip))
-        if trip is None:
-            misses.append(f"miss: {side}shoot bit {bit}, {reason}")
-    return errors, misses
+def judge(model, inside, events, bit, count):
+    """Error of a model trip against both ends of the transistors' bracket, in percent, with the bracket and
+    the reason for a miss."""
+    found, lowest, highest = measure.bracket(events, bit, count)
+    setting = lowest.excursion if lowest else None
+    below = highest.excursion if highest else None
+    if not inside:
+        return MISS, setting, below, "the model's own trip lies outside its grid"
+    if found == 0:
+        return MISS, setting, below, f"set by the lowest event of its window, at {setting:.4f} V"
+    if found == count:
+        return MISS, setting, below, f"not set by the highest event of its window, at {below:.4f} V"
+    if model <= 0 or setting <= 0 or below <= 0:
+        raise BenchError(f"bit {bit} has an excursion of zero or less")
+    error = 100 * max(abs(model - setting) / setting, abs(model - below) / below)
+    return error, setting, below, ""
 
 
 def worst(errors):
@@ -243,44 +237,36 @@ def worst(errors):
     return max(errors)
 
 
-def event_codes(bench, wave, polarity):
-    """Pin excursion and code of each event that the run reached; an early end needs every bit set."""
-    measure.need(wave, "time", "v(rail)")
-    entries = measure.ring_slots(bench)
-    end = wave["time"][-1]
-    excursions, codes = [], []
-    for index, _ in entries:
-        start = bench.start(index)
-        if start + stimuli.READ_AT > end:
-            break
-        excursion, _ = measure.first_peak(wave["time"], wave["v(rail)"], start, polarity)
-        excursions.append(excursion)
-        codes.append(measure.bits_at(wave, measure.code_names(polarity), start + stimuli.READ_AT))
-    if not codes:
-        raise BenchError("the run ended before its first event was read")
-    if len(codes) < len(entries) and not all(codes[-1]):
-        raise BenchError(f"the run ended at {end * 1e6:.3f} us, after {len(codes)} of {len(entries)} events, "
-                         "before every bit was set")
-    return excursions, codes
-
-
 # decks
 
-def bits(attover="att", attunder="att", reset="vdda", count=BITS):
+def bits(attover="att", attunder="att", reset="vdda"):
+    """The eight bits on the bias's taps, with {bit} in an att node's name standing for the bit's number."""
     lines = []
-    for bit in range(count):
-        lines.append(f"xover{bit} {attover} {attover} tho{bit} {reset} 0 over{bit} vbn vbp vdda 0 obit")
+    for bit in range(BITS):
+        node = attover.format(bit=bit)
+        lines.append(f"xover{bit} {node} {node} tho{bit} {reset} 0 over{bit} vbn vbp vdda 0 obit")
         lines.append(f"cover{bit} over{bit} 0 50f")
-    for bit in range(count):
-        lines.append(f"xunder{bit} {attunder} {attunder} thu{bit} {reset} 0 under{bit} vbn vbp vdda 0 ubit")
+    for bit in range(BITS):
+        node = attunder.format(bit=bit)
+        lines.append(f"xunder{bit} {node} {node} thu{bit} {reset} 0 under{bit} vbn vbp vdda 0 ubit")
         lines.append(f"cunder{bit} under{bit} 0 50f")
     return lines
 
 
-def deck(title, header, netlist, body, control):
+def names():
+    return [f"{SIDE[p]}{b}" for p in POLARITIES for b in range(BITS)]
+
+
+def taps():
+    return [f"th{SIDE[p][0]}{b}" for p in POLARITIES for b in range(BITS)]
+
+
+STEADY = ["vsupply vdda 0 {vdd}", "vreference vref 0 {vref}"]
+
+
+def deck(title, header, netlist, body, control, supplies=STEADY):
     lines = [title, f".include {header}", f".include {netlist}",
-             "xbias vref vmid tho0 tho1 tho2 tho3 thu0 thu1 thu2 thu3 vbn vbp vdda 0 bias",
-             "vsupply vdda 0 {vdd}", "vreference vref 0 {vref}",
+             "xbias vref vmid tho0 tho1 tho2 tho3 thu0 thu1 thu2 thu3 vbn vbp vdda 0 bias", *supplies,
              "cwirevbn vbn 0 150f", "cwirevbp vbp 0 150f", "cwirevmid vmid 0 60f"]
     lines += body
     lines += [OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -288,20 +274,30 @@ def deck(title, header, netlist, body, control):
     return "\n".join(lines) + "\n"
 
 
+def gain_events():
+    return [GAIN_RATIO_EVENT, GAIN_COUPLING_EVENTS[1], GAIN_COUPLING_EVENTS[-1], GAIN_COARSE_EVENT]
+
+
 def gain_deck(header, netlist):
     omega = 2 * math.pi * stimuli.RING_HZ
     terms = []
-    for excursion, start in zip(GAIN_EXCURSIONS, GAIN_EVENTS):
+    for excursion, start in gain_events():
         amplitude = excursion / stimuli.PEAK_FACTOR
         local = f"max(time - {start:.6g}, 0)"
         terms.append(f"{amplitude:.6g}*sin({omega:.8g}*{local})*exp(-{local}/{stimuli.RING_DECAY:.6g})")
-    body = ["xatt rail att vmid sel vbn vdda 0 att"] + bits()
-    body += [f"vselect sel 0 pwl(0 0 {GAIN_SELECT_AT:.6g} 0 {GAIN_SELECT_AT + 1e-9:.6g} {{vdd}})",
+    edge = stimuli.EDGE
+    body = ["xatt rail att vmid sel vbn vdda 0 att"] + bits(reset="reset")
+    body += [f"vselect sel 0 pwl(0 0 {GAIN_SELECT_AT:.6g} 0 {GAIN_SELECT_AT + edge:.6g} {{vdd}})",
+             f"vreset reset 0 pwl(0 {{vdd}} {GAIN_RELEASE:.6g} {{vdd}} {GAIN_RELEASE + edge:.6g} 0 "
+             f"{GAIN_RELEASE_END:.6g} 0 {GAIN_RELEASE_END + edge:.6g} {{vdd}})",
              f"brail railsource 0 v = {{vrail}} + {' + '.join(terms)}",
-             "rrail railsource railseries 1", "lrail railseries rail 10n"]
-    stop = GAIN_EVENTS[-1] + 250e-9
-    control = [f"tran 0.1n {stop:.6g} 0 0.5n", "wrdata gain.txt v(rail) v(att) v(vmid)"]
-    return deck("attenuator gain, one event in each range", header, netlist, body, control)
+             "rrail railsource railseries 1", "lrail railseries rail 10n",
+             "* the corners of this flat source put a timepoint at each event's start, where its baseline is read",
+             f"vevents events 0 pwl(0 0 {' '.join(f'{start:.6g} 0' for _, start in gain_events())})"]
+    nodes = " ".join(f"v({tap})" for tap in taps())
+    control = [f"tran 0.1n {GAIN_STOP:.6g} 0 0.5n", f"wrdata gain.txt v(rail) v(att) v(vmid) v(reset) {nodes}"]
+    return deck("attenuator gain and the taps' coupling, with a release of rst and events in each range",
+                header, netlist, body, control)
 
 
 def bits_deck(header, netlist):
@@ -313,15 +309,36 @@ def bits_deck(header, netlist):
     return deck("filter and threshold of every bit", header, netlist, body, control)
 
 
-def delay_deck(header, netlist, step_over, step_under):
-    body = bits("attover", "attunder", "reset", count=1)
-    for name, size in (("stepover", step_over), ("stepunder", -step_under)):
-        body.append(f"v{name} {name} 0 pwl(0 0 {DELAY_STEP_AT:.6g} 0 {DELAY_STEP_AT + DELAY_EDGE:.6g} {size:.6g})")
-    body += ["battover attover 0 v = v(vmid) + v(stepover)", "battunder attunder 0 v = v(vmid) + v(stepunder)",
-             f"vreset reset 0 pwl(0 {{vdd}} {DELAY_RELEASE:.6g} {{vdd}} {DELAY_RELEASE + 1e-9:.6g} 0)"]
-    control = [f"tran 0.02n {DELAY_STOP:.6g} 0 0.05n",
-               "wrdata delay.txt v(vdda) v(vmid) v(xover0.f) v(xunder0.f) v(over0) v(under0)"]
-    return deck("comparator delay of bit 1 of each polarity", header, netlist, body, control)
+def delay_deck(header, netlist, steps):
+    """Every bit's att stepped from vmid to the given size of its polarity, each bit on its own att node."""
+    body = bits("attover{bit}", "attunder{bit}", "reset")
+    nodes = ["v(vdda)", "v(vmid)"]
+    for polarity in POLARITIES:
+        for bit in range(BITS):
+            name = f"{SIDE[polarity]}{bit}"
+            size = polarity * steps[name]
+            body += [f"vstep{name} step{name} 0 pwl(0 0 {DELAY_STEP_AT:.6g} 0 {DELAY_STEP_AT + DELAY_EDGE:.6g} "
+                     f"{size:.6g})", f"batt{name} att{name} 0 v = v(vmid) + v(step{name})"]
+            nodes += [f"v(x{name}.f)", f"v(x{name}.trip)", f"v({name})"]
+    body.append(f"vreset reset 0 pwl(0 {{vdd}} {DELAY_RELEASE:.6g} {{vdd}} {DELAY_RELEASE + 1e-9:.6g} 0)")
+    control = [f"tran 0.02n {DELAY_STOP:.6g} 0 {DELAY_MAX_STEP:.6g}", f"wrdata delay.txt {' '.join(nodes)}"]
+    return deck("comparator delay of every bit", header, netlist, body, control)
+
+
+def control_deck(header, netlist):
+    ramp = f"min(time/{RAMP:.6g}, 1)"
+    supplies = [f"bsupply supplysource 0 v = {{vdd}}*{ramp}", "rsupply supplysource vdda 1",
+                f"breference referencesource 0 v = {{vref}}*{ramp}", "rreference referencesource vref 1k"]
+    body = ["xctrl clr range vref vbn vbp rst blk sel vdda 0 ctrl",
+            "vclear clr 0 0",
+            f"vrange rangesource 0 pwl(0 0 {RANGE_EDGE_AT:.6g} 0 {RANGE_EDGE_AT + stimuli.EDGE:.6g} {{vdd}})",
+            "rrange rangesource range 1k",
+            "crst rst 0 280f ; wire and the eight latches' reset inputs",
+            "cblk blk 0 280f ; wire and the eight latches' block inputs",
+            "csel sel 0 20f ; the switch drivers in att"]
+    control = [f"tran 5n {CONTROL_STOP:.6g} 0 {CONTROL_MAX_STEP:.6g}",
+               "wrdata control.txt v(vdda) v(range) v(rst) v(blk) v(xctrl.high)"]
+    return deck("power-on hold and block time", header, netlist, body, control, supplies)
 
 
 def model_chip_text():
@@ -339,23 +356,17 @@ def model_chip_text():
     return re.sub(r"^(\s*pre_osdi\s+)(\S+)", absolute, text, flags=re.MULTILINE)
 
 
-def model_deck(header, netlist, stimulus, parameters):
-    lines = [f"model trip train, {stimulus.stem}", f".include {header}", f".include {netlist}",
-             f".include {stimulus}", f".include {stimulus.parent / 'chip_model.sp'}"]
+def model_deck(header, include, chip, parameters):
+    """The model chip with the model's parameters after its own, since the last value of a parameter wins."""
+    lines = ["model trip search", f".include {header}", f".include {include}", f".include {chip}"]
     lines += [f".param model_{name}={value:.6g}" for name, value in parameters.items()]
-    lines += [f".param max_step={MODEL_MAX_STEP:.6g}", f".include {EVENTS}", ".end"]
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def transistor_deck(header, netlist, include):
+    lines = ["transistor trip search", f".include {header}", f".include {netlist}", f".include {include}",
+             f".include {CHIP}", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def transistor_deck(header, netlist, stimulus):
-    lines = [f"transistor trip train, {stimulus.stem}", f".include {header}", f".include {netlist}",
-             f".include {stimulus}", f".include {CHIP}", f".include {EVENTS}", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def stimulus_text(name, bench):
-    stimuli.BENCHES[name] = lambda: bench
-    return stimuli.deck_include(name)
 
 
 # runs
@@ -384,12 +395,68 @@ def extract_attenuator(folder):
     wave = measure.load_wave(folder / "gain.txt")
     measure.need(wave, "time", "v(rail)", "v(att)")
     time, rail, att = wave["time"], wave["v(rail)"], wave["v(att)"]
-    tau, fitted = fit_highpass(time, rail, att, GAIN_EVENTS[0], GAIN_FIT_SPAN)
+    start = GAIN_RATIO_EVENT[1]
+    tau, fitted = fit_highpass(time, rail, att, start, GAIN_FIT_SPAN)
     if fitted <= 0:
         raise BenchError(f"the attenuator inverts the rail (fitted ratio {fitted:.3f})")
-    fine = peak_ratio(time, rail, att, GAIN_EVENTS[0], 1, tau)
-    coarse = peak_ratio(time, rail, att, GAIN_EVENTS[1], 1, tau)
+    fine = peak_ratio(time, rail, att, start, 1, tau)
+    coarse = peak_ratio(time, rail, att, GAIN_COARSE_EVENT[1], 1, tau)
     return {"ratio_fine": fine, "ratio_coarse": coarse, "highpass_tau": tau}
+
+
+def extract_reset_coupling(folder, ratio, tau):
+    """rst's coupling into att against the coupling capacitor's: the least-squares ratio of att less vmid to
+    the high-passed rst over the release of rst, divided by the fine ratio."""
+    wave = measure.load_wave(folder / "gain.txt")
+    measure.need(wave, "time", "v(att)", "v(vmid)", "v(reset)")
+    start, stop = GAIN_RELEASE - stimuli.EDGE, GAIN_RATIO_EVENT[1] - stimuli.EDGE
+    time = uniform(wave["time"], start, stop)
+    reset = np.interp(time, wave["time"], wave["v(reset)"])
+    offset = np.interp(time, wave["time"], wave["v(att)"] - wave["v(vmid)"])
+    kick = highpass(time, reset - reset[0], tau)
+    if np.max(np.abs(kick)) < LEAST_SWING:
+        raise BenchError(f"rst swings only {np.max(np.abs(kick)):.3f} V in the release")
+    return float(np.dot(kick, offset - offset[0]) / np.dot(kick, kick)) / ratio
+
+
+def uniform(time, start, stop, step=GRID):
+    """A uniform grid from start to stop inside a run's time."""
+    if start < time[0] or stop > time[-1] or stop - start < 2 * step:
+        raise BenchError(f"the run from {time[0] * 1e9:.0f} to {time[-1] * 1e9:.0f} ns does not hold "
+                         f"{start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    return np.arange(start, stop, step)
+
+
+def first_lobe(time, values, start, polarity):
+    """A uniform grid over the first lobe of an event, from its start to the first return of values through
+    their start value, and the departure of values from it there. The lobe must leave in the given polarity."""
+    grid = uniform(time, start, start + 2 * measure.FIRST_PEAK_WINDOW)
+    departure = polarity * (np.interp(grid, time, values) - np.interp(start, time, values))
+    if departure[1] <= 0:
+        raise BenchError(f"the event at {start * 1e9:.0f} ns has no lobe of polarity {polarity:+d}")
+    ends = np.nonzero(departure[1:] <= 0)[0]
+    if len(ends) == 0:
+        raise BenchError(f"the first lobe of the event at {start * 1e9:.0f} ns does not end")
+    return grid[:ends[0] + 1], polarity * departure[:ends[0] + 1]
+
+
+def extract_coupling(folder):
+    """Each tap's coupling to att, the least-squares ratio of the tap's departure to att's over the first lobe
+    of an event of the tap's polarity that reaches past bit 4."""
+    wave = measure.load_wave(folder / "gain.txt")
+    measure.need(wave, "time", "v(att)", *(f"v({tap})" for tap in taps()))
+    time, result = wave["time"], {}
+    for polarity in POLARITIES:
+        start = GAIN_COUPLING_EVENTS[polarity][1]
+        grid, att = first_lobe(time, wave["v(att)"], start, polarity)
+        for bit in range(BITS):
+            tap = wave[f"v(th{SIDE[polarity][0]}{bit})"]
+            departure = np.interp(grid, time, tap) - np.interp(start, time, tap)
+            coupling = float(np.dot(att, departure) / np.dot(att, att))
+            if not 0 < coupling < 0.5:
+                raise BenchError(f"tap {SIDE[polarity]}{bit} follows att by {coupling:.3f}, outside 0 to 0.5")
+            result[f"coupling_{SIDE[polarity]}{bit}"] = coupling
+    return result
 
 
 def extract_bits(folder):
@@ -412,36 +479,147 @@ def extract_bits(folder):
     return result
 
 
-def extract_delay(folder, threshold_over, threshold_under):
+def extract_delay(folder, thresholds):
+    """Each bit's decision delay, from its filter's crossing of its threshold to its trip node's passing of half
+    the supply, and its output delay, from there to its output's."""
     wave = measure.load_wave(folder / "delay.txt")
-    measure.need(wave, "time", "v(vdda)", "v(vmid)", "v(xover0.f)", "v(xunder0.f)", "v(over0)", "v(under0)")
-    time, vmid = wave["time"], wave["v(vmid)"]
+    measure.need(wave, "time", "v(vdda)", "v(vmid)")
+    time, vmid, half = wave["time"], wave["v(vmid)"], wave["v(vdda)"] / 2
     delays = {}
-    for polarity, threshold in ((1, threshold_over), (-1, threshold_under)):
-        side = SIDE[polarity]
-        crossing = rise_time(time, polarity * (wave[f"v(x{side}0.f)"] - vmid), threshold, DELAY_STEP_AT)
-        output = rise_time(time, wave[f"v({side}0)"] - wave["v(vdda)"] / 2, 0.0, DELAY_STEP_AT)
-        delays[side] = output - crossing
-        if delays[side] <= 0:
-            raise BenchError(f"the {side}shoot bit's output rises before its filter crosses the threshold")
+    for polarity in POLARITIES:
+        for bit in range(BITS):
+            name = f"{SIDE[polarity]}{bit}"
+            measure.need(wave, f"v(x{name}.f)", f"v(x{name}.trip)", f"v({name})")
+            crossing = rise_time(time, polarity * (wave[f"v(x{name}.f)"] - vmid), thresholds[name], DELAY_STEP_AT)
+            decision = passing(time, wave[f"v(x{name}.trip)"] - half, crossing)
+            output = rise_time(time, wave[f"v({name})"] - half, 0.0, DELAY_STEP_AT)
+            if not crossing < decision < output:
+                raise BenchError(f"bit {name}'s filter, trip node and output do not switch in that order")
+            delays[name] = (decision - crossing, output - decision)
     return delays
 
 
-def delay_law(small, large, delay_small, delay_large):
-    """Charge and fixed part of a delay that is fixed plus charge over overdrive, from two steps."""
-    if not 0 < small < large:
-        raise BenchError("the two overdrives must be positive and rising")
-    charge = (delay_small - delay_large) / (1 / small - 1 / large)
-    fixed = delay_large - charge / large
-    if charge <= 0 or fixed < 0:
-        raise BenchError(f"the delays {delay_small * 1e9:.2f} and {delay_large * 1e9:.2f} ns fit no charge and fixed delay")
-    return charge, fixed
+def comparator_law(overdrives, delays, tau):
+    """Charge and gain time of a bit's comparator, from its decision delays after the filter's crossing at steps
+    of the given final overdrives v. The model decides after tau + charge / v + sqrt(2 charge gain_time / v),
+    the tau since its own filter still rises for about one tau after the crossing, so the delays less tau are
+    fitted to charge / v + root / sqrt(v) by least squares, and gain_time is root squared over 2 charge."""
+    if len(overdrives) != len(delays) or len(overdrives) < 2:
+        raise BenchError("the comparator law needs a delay at each of two or more overdrives")
+    order = np.argsort(overdrives)
+    overdrive, delay = np.array(overdrives, float)[order], np.array(delays, float)[order]
+    if overdrive[0] <= 0 or np.any(np.diff(overdrive) <= 0):
+        raise BenchError("the overdrives must be positive and distinct")
+    if np.any(np.diff(delay) >= 0):
+        raise BenchError("the comparator's delay does not fall as its overdrive rises")
+    terms = np.column_stack([1 / overdrive, 1 / np.sqrt(overdrive)])
+    (charge, root), *_ = np.linalg.lstsq(terms, delay - tau, rcond=None)
+    if charge <= 0 or root <= 0:
+        raise BenchError(f"the delays {', '.join(f'{d * 1e9:.2f}' for d in delay)} ns fit no positive charge "
+                         f"and gain time")
+    return float(charge), float(root ** 2 / (2 * charge))
 
 
-def model_trips(folder, polarity):
-    bench = stimuli.bench(f"trip_fine_{SIDE[polarity]}")
-    excursions, codes = event_codes(bench, measure.load_wave(folder / "wave.txt"), polarity)
-    return measure.trip_points(excursions, codes)
+def last_crossing(time, values, before, rising):
+    """Time of the last crossing of zero in the given direction before a time, interpolated."""
+    selected = time <= before
+    t, v = time[selected], values[selected]
+    if rising:
+        edges = np.nonzero((v[:-1] <= 0) & (v[1:] > 0))[0]
+    else:
+        edges = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    if len(edges) == 0:
+        return None
+    index = edges[-1]
+    return float(t[index] + (t[index + 1] - t[index]) * v[index] / (v[index] - v[index + 1]))
+
+
+def extract_control(folder):
+    """Power-on hold and block time from the joint ramp of the supply and the reference and one range edge:
+    the level is vdda where the hold's level sense passes, the delay runs from there to the fall of rst,
+    and the block time from the range pin's edge to the fall of blk."""
+    wave = measure.load_wave(folder / "control.txt")
+    measure.need(wave, "time", "v(vdda)", "v(range)", "v(rst)", "v(blk)", "v(xctrl.high)")
+    time, vdda = wave["time"], wave["v(vdda)"]
+    if time[-1] < CONTROL_STOP * (1 - 1e-6):
+        raise BenchError(f"the control run ended at {time[-1] * 1e6:.2f} us")
+    half = vdda / 2
+    release = last_crossing(time, wave["v(rst)"] - half, RANGE_EDGE_AT, rising=False)
+    if release is None or wave["v(rst)"][time <= RANGE_EDGE_AT][-1] > half[time <= RANGE_EDGE_AT][-1]:
+        raise BenchError(f"rst is still high at the range edge, {RANGE_EDGE_AT * 1e6:.0f} us into the ramp")
+    sensed = last_crossing(time, wave["v(xctrl.high)"] - half, release, rising=True)
+    if sensed is None:
+        raise BenchError("the hold's level sense never passes before rst falls")
+    edge = last_crossing(time, wave["v(range)"] - half, CONTROL_STOP, rising=True)
+    if edge is None or edge < release:
+        raise BenchError("the range pin never rises after rst falls")
+    blocked = last_crossing(time, wave["v(blk)"] - half, CONTROL_STOP, rising=True)
+    unblocked = last_crossing(time, wave["v(blk)"] - half, CONTROL_STOP, rising=False)
+    if blocked is None or blocked < edge or unblocked is None or unblocked < blocked:
+        raise BenchError("blk does not rise and fall after the range edge")
+    return {"block_time": unblocked - edge, "hold_level": float(np.interp(sensed, time, vdda)),
+            "hold_delay": release - sensed}, float(np.interp(release, time, vdda))
+
+
+UNITS = {"ratio": (1, ""), "highpass_tau": (1e9, "ns"), "tau": (1e9, "ns"), "threshold": (1, "v"),
+         "coupling": (1, ""), "reset_coupling": (1, ""), "comparator_charge": (1e9, "vns"),
+         "gain_time": (1e9, "ns"), "output_delay": (1e9, "ns"), "block_time": (1e6, "us"),
+         "hold_level": (1, "v"), "hold_delay": (1e6, "us")}
+
+
+def parameter_figure(name, value):
+    """Printed name and value of a model parameter, in the unit of its kind."""
+    kind = next((k for k in sorted(UNITS, key=len, reverse=True) if name.startswith(k)), None)
+    if kind is None:
+        raise BenchError(f"no unit for parameter {name}")
+    scale, unit = UNITS[kind]
+    return (f"{name}_{unit}" if unit else name), value * scale
+
+
+def block_parameters(folder, header, netlist, cpu):
+    """Every model parameter from block runs at the corner, and the figures behind them."""
+    runs = [simulate(folder, "gain", gain_deck(header, netlist), ["gain.txt"]),
+            simulate(folder, "bits", bits_deck(header, netlist), ["filter.txt", "sweep.txt"]),
+            simulate(folder / "control", "control", control_deck(header, netlist), ["control.txt"])]
+    parameters = extract_attenuator(folder)
+    parameters.update(extract_bits(folder))
+    control, release_vdda = extract_control(folder / "control")
+    parameters.update(control)
+    figures = {"release_vdda_v": release_vdda}
+    parameters["reset_coupling"] = extract_reset_coupling(folder, parameters["ratio_fine"], parameters["highpass_tau"])
+    parameters.update(extract_coupling(folder))
+    decisions, outputs = {name: [] for name in names()}, []
+    for overdrive in DELAY_OVERDRIVES:
+        thresholds = {name: parameters[f"threshold_{name}"] for name in names()}
+        step = folder / f"delay_{overdrive * 1e3:.0f}mv"
+        deck_text = delay_deck(header, netlist, {name: value + overdrive for name, value in thresholds.items()})
+        runs.append(simulate(step, "delay", deck_text, ["delay.txt"]))
+        for name, (decision, output) in extract_delay(step, thresholds).items():
+            decisions[name].append(decision)
+            outputs.append((name, output))
+            figures[f"decision_{name}_{overdrive * 1e3:.0f}mv_ns"] = decision * 1e9
+    for name, measured in decisions.items():
+        charge, gain_time = comparator_law(DELAY_OVERDRIVES, measured, parameters[f"tau_{name}"])
+        parameters[f"comparator_charge_{name}"] = charge
+        parameters[f"gain_time_{name}"] = gain_time
+    for side in SIDE.values():
+        parameters[f"output_delay_{side}"] = float(np.mean([d for name, d in outputs if name.startswith(side)]))
+    cpu["block"] = sum(r.cpu for r in runs)
+    return parameters, figures
+
+
+def run_search(folder, name, text, search):
+    # the deck appends each event's record, so a record left by an earlier run would come before this one's
+    (folder / "search.txt").unlink(missing_ok=True)
+    run = simulate(folder, name, text, ["search.txt"])
+    return measure.read_search(folder, search), run.cpu
+
+
+def show(figures, cpu):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in cpu.items():
+        print(f"cpu_{name}_s = {value:.6g}")
 
 
 def main():
@@ -450,89 +628,62 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist or not Path(header).is_file() or not Path(netlist).is_file():
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
-    figures, cpu = {}, {}
+    cpu = {}
 
     # block runs
-    block = folder / "block"
-    runs = [simulate(block, "gain", gain_deck(header, netlist), ["gain.txt"]),
-            simulate(block, "bits", bits_deck(header, netlist), ["filter.txt", "sweep.txt"])]
-    parameters = extract_attenuator(block)
-    parameters.update(extract_bits(block))
-    # the comparator's delay falls as its overdrive rises, so two steps give its charge and its fixed part
-    delays = {}
-    for overdrive in DELAY_OVERDRIVES:
-        steps = [parameters[f"threshold_{side}0"] + overdrive for side in ("over", "under")]
-        step = block / f"delay_{overdrive * 1e3:.0f}mv"
-        runs.append(simulate(step, "delay", delay_deck(header, netlist, *steps), ["delay.txt"]))
-        delays[overdrive] = extract_delay(step, parameters["threshold_over0"], parameters["threshold_under0"])
-    laws = {side: delay_law(*DELAY_OVERDRIVES, *(delays[o][side] for o in DELAY_OVERDRIVES)) for side in SIDE.values()}
-    parameters["comparator_charge"] = (laws["over"][0] + laws["under"][0]) / 2
-    parameters["comparator_delay"] = (laws["over"][1] + laws["under"][1]) / 2
-    cpu["block"] = sum(r.cpu for r in runs)
-    for name, value in parameters.items():
-        scale, unit = (1e9, "ns") if "tau" in name or "delay" in name else (1.0, "v" if "threshold" in name else "")
-        if name == "comparator_charge":
-            scale, unit = 1e9, "vns"
-        figures[f"{name}_{unit}" if unit else name] = value * scale
-    for overdrive, pair in delays.items():
-        for side, delay in pair.items():
-            figures[f"delay_{side}_{overdrive * 1e3:.0f}mv_ns"] = delay * 1e9
+    parameters, measured = block_parameters(folder / "block", header, netlist, cpu)
+    figures = dict(parameter_figure(name, value) for name, value in parameters.items())
+    figures.update(measured)
 
-    # model trains
-    chip = folder / "model"
-    chip.mkdir(parents=True, exist_ok=True)
-    (chip / "chip_model.sp").write_text(model_chip_text())
+    # model searches
     model, cpu["model"] = {}, 0.0
     for polarity in POLARITIES:
-        name = f"model_{SIDE[polarity]}"
-        stimulus = chip / f"stim_{name}.sp"
-        stimulus.write_text(stimuli.deck_include(f"trip_fine_{SIDE[polarity]}"))
-        run = simulate(chip / name, name, model_deck(header, netlist, stimulus, parameters), ["wave.txt"])
-        cpu["model"] += run.cpu
-        model[polarity] = model_trips(run.folder, polarity)
-        for bit, trip in enumerate(model[polarity], start=1):
-            figures[f"model_{SIDE[polarity]}{bit}_v"] = trip
+        side = SIDE[polarity]
+        search = model_search(polarity)
+        work = folder / f"model_{side}"
+        work.mkdir(parents=True, exist_ok=True)
+        (work / "chip_model.sp").write_text(model_chip_text())
+        (work / "search.sp").write_text(stimuli.search_include(search))
+        text = model_deck(header, work / "search.sp", work / "chip_model.sp", parameters)
+        events, seconds = run_search(work, f"model_{side}", text, search)
+        cpu["model"] += seconds
+        model[polarity] = model_trips(events, search)
+        for bit, (trip, _) in enumerate(model[polarity], start=1):
+            figures[f"model_{side}{bit}_v"] = trip
 
     # the short form prints the model's trips alone, for rows that a circuit fault must move
     if "--trips-only" in sys.argv[1:]:
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
+        show(figures, cpu)
         return 0
 
-    # transistor trains
-    errors, misses = [], []
+    # transistor searches about the model's trips
+    errors, misses, limit = [], [], agreement_limit()
     for polarity in POLARITIES:
         side = SIDE[polarity]
-        values = grid(polarity)
-        bit_windows = windows(values, model[polarity])
-        name = f"transistor_{side}"
-        slots, indices = window_slots(polarity, values, bit_windows)
-        bench = stimuli.Bench(name, slots, end_when_set=polarity)
-        train = folder / name
-        train.mkdir(parents=True, exist_ok=True)
-        stimulus = train / "stimulus.sp"
-        stimulus.write_text(stimulus_text(name, bench))
-        run = simulate(train, name, transistor_deck(header, netlist, stimulus), ["wave.txt"])
-        cpu[name] = run.cpu
-        excursions, codes = event_codes(bench, measure.load_wave(train / "wave.txt"), polarity)
-        for line in measure.event_lines(excursions, codes):
-            print(f"{side}shoot {line}")
-        results = window_trips(excursions, codes, indices, bit_windows)
-        side_errors, side_misses = compare(side, model[polarity], results)
-        errors += side_errors
-        misses += side_misses
-        for bit, ((trip, _), error) in enumerate(zip(results, side_errors), start=1):
-            if trip is not None:
-                figures[f"transistor_{side}{bit}_v"] = trip
-                figures[f"error_{side}{bit}_pct"] = error
+        search = transistor_search(polarity, [trip for trip, _ in model[polarity]], limit)
+        work = folder / f"transistor_{side}"
+        work.mkdir(parents=True, exist_ok=True)
+        (work / "search.sp").write_text(stimuli.search_include(search))
+        events, cpu[f"transistor_{side}"] = run_search(
+            work, f"transistor_{side}", transistor_deck(header, netlist, work / "search.sp"), search)
+        for event in events:
+            print(f"{side}shoot event {event.number} bit {event.bit} index {event.index} "
+                  f"excursion {event.excursion:.4f} code {''.join(map(str, event.code))}")
+        for bit, ((trip, inside), values) in enumerate(zip(model[polarity], search.grids), start=1):
+            error, setting, below, reason = judge(trip, inside, events, bit, len(values))
+            errors.append(error)
+            if reason:
+                misses.append(f"miss: {side}shoot bit {bit}, {reason}")
+            if setting is not None:
+                figures[f"transistor_{side}{bit}_set_v"] = setting
+            if below is not None:
+                figures[f"transistor_{side}{bit}_below_v"] = below
+            figures[f"error_{side}{bit}_pct"] = error
 
     for line in misses:
         print(line)
-    for name, value in cpu.items():
-        figures[f"cpu_{name}_s"] = value
     figures["trip_error_pct"] = worst(errors)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    show(figures, cpu)
     return 0
 
 

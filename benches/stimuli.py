@@ -1,5 +1,6 @@
 import math
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +18,10 @@ STEP = 1.04
 RANGE_PAUSE = 8
 FINE_TRIPS = (0.25, 0.5, 0.75, 1.0)
 COARSE_TRIPS = (0.5, 1.0, 1.5, 2.0)
+GRID_STEP = 1.03
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ledgewatch.limits.toml"
+
+SIDE = {1: "over", -1: "under"}
 
 # first peak of sin(w t) exp(-t/tau) per unit amplitude, for w tau = 2 pi
 PEAK_FACTOR = math.sin(math.atan(2 * math.pi * RING_HZ * RING_DECAY)) * math.exp(
@@ -62,23 +67,24 @@ def trips(coarse):
     return COARSE_TRIPS if coarse else FINE_TRIPS
 
 
-def train(polarity, coarse, minimum, maximum, gaps=(), clear=True):
-    """Excursions stepped by 4 percent from one step below minimum to one step above maximum,
+def train(polarity, coarse, minimum, maximum, gaps=(), clear=True, step=STEP):
+    """Excursions stepped by step from one step below minimum to one step above maximum,
     leaving out the open intervals in gaps except for one step on each side."""
     values = []
-    value = minimum / STEP
-    while value < maximum * STEP:
-        inside = any(low * STEP < value < high / STEP for low, high in gaps)
+    value = minimum / step
+    while value < maximum * step:
+        inside = any(low * step < value < high / step for low, high in gaps)
         if not inside:
             values.append(value)
-        value *= STEP
+        value *= step
     values.append(value)
     return [Slot(excursion=polarity * v, kind="ring", coarse=coarse, clear=clear) for v in values]
 
 
 
 
-def trip_bench(name, polarity, coarse):
+def landed_bench(name, polarity, coarse):
+    """The trip train that the trip benches ran before the search: 4 percent steps without clears."""
     scale = 2.0 if coarse else 1.0
     # the gap between bit 1's window and bit 2's holds no row
     # the excursions only rise, so a bit once set stays set and the train needs no clear between events
@@ -87,7 +93,17 @@ def trip_bench(name, polarity, coarse):
     return Bench(name, slots, end_when_set=polarity)
 
 
-def with_range(coarse, clear=True):
+def ascending_bench(name, polarity, coarse):
+    """Every event of the four bits' grids, rising, each after a clear: the specification's train in full."""
+    search = search_bench(name, polarity, coarse)
+    values = sorted({v for g in search.grids for v in g})
+    slots = [Slot(excursion=polarity * v, kind="ring", coarse=coarse) for v in values]
+    return Bench(name, slots, end_when_set=polarity)
+
+
+def with_range(coarse, clear=False):
+    """Quiet slots after a range change. The slot before them has cleared, and a clear costs as many
+    timepoints as a quiet slot, so the pause holds none."""
     return [Slot(coarse=coarse, clear=clear) for _ in range(RANGE_PAUSE)]
 
 
@@ -165,10 +181,8 @@ def function_bench():
 
 
 BENCHES = {
-    "trip_fine_over": lambda: trip_bench("trip_fine_over", 1, False),
-    "trip_fine_under": lambda: trip_bench("trip_fine_under", -1, False),
-    "trip_coarse_over": lambda: trip_bench("trip_coarse_over", 1, True),
-    "trip_coarse_under": lambda: trip_bench("trip_coarse_under", -1, True),
+    "ascending_fine_under": lambda: ascending_bench("ascending_fine_under", -1, False),
+    "landed_fine_under": lambda: landed_bench("landed_fine_under", -1, False),
     "latency": lambda: each_bit_bench("latency", 1.3, "ring"),
     "spike": lambda: each_bit_bench("spike", 1.5, "spike"),
     "bubble": bubble_bench,
@@ -273,11 +287,204 @@ def deck_include(name):
     return "\n".join(lines) + "\n"
 
 
+def grid(minimum, maximum, step=GRID_STEP):
+    """Excursions stepped by step from one step below minimum to the first one above maximum."""
+    if not 0 < minimum < maximum or step <= 1:
+        raise ValueError(f"no grid from {minimum} to {maximum} in steps of {step}")
+    values = []
+    value = minimum / step
+    while value <= maximum:
+        values.append(value)
+        value *= step
+    values.append(value)
+    return values
+
+
+def trip_windows(polarity, coarse, limits=LIMITS):
+    """Each bit's binding row window, from the locked limits."""
+    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text())["spec"]}
+    result = []
+    for bit in range(1, 5):
+        name = f"{'coarse' if coarse else 'fine'}_{SIDE[polarity]}_{bit}"
+        if name not in rows:
+            raise KeyError(f"the limits hold no row {name}")
+        result.append((rows[name]["min"], rows[name]["max"]))
+    return result
+
+
+@dataclass
+class Search:
+    """A search of each bit's grid in one run. Events sit in the slots of a train with a clear before
+    each, and the run stops at each event's read to choose the next event's excursion."""
+    name: str
+    polarity: int
+    coarse: bool
+    grids: list
+    nominals: list = None
+    max_step: float = 5e-9
+    trtol: float = 7.0
+    chgtol: float = 1e-16
+
+    def __post_init__(self):
+        # without nominals each grid's first guess is its geometric middle
+        if self.nominals is None:
+            self.nominals = [math.sqrt(v[0] * v[-1]) for v in self.grids]
+        if len(self.nominals) != len(self.grids) or any(n <= 0 for n in self.nominals):
+            raise ValueError("each grid needs one positive nominal")
+
+    def start(self, index):
+        return FIRST_SLOT + index * PERIOD
+
+    @property
+    def most_events(self):
+        """A bound on the events: a doubling walk to either end and a halving of its last stride."""
+        return sum(2 * math.ceil(math.log2(len(values) + 1)) + 1 for values in self.grids)
+
+
+def search_bench(name, polarity, coarse):
+    """A search over each bit's window, whose middle is the bit's nominal trip."""
+    windows = trip_windows(polarity, coarse)
+    return Search(name, polarity, coarse, [grid(*w) for w in windows], [(low + high) / 2 for low, high in windows])
+
+
+def search_sources(search):
+    """Sources of a search run. Even and odd slots take their amplitude from two sources, so the next
+    event's amplitude is set while the current event rings. The switch between them is an edge of 0.5 ns
+    that ends 0.5 ns before the slot, where the ring is below 0.1 percent, as in the trains' tables."""
+    level = "{vdd}" if search.coarse else "0"
+    release = FIRST_SLOT - 100e-9
+    return [f".param first_slot={FIRST_SLOT:.6g} slot_period={PERIOD:.6g}",
+            f".option trtol={search.trtol:g} chgtol={search.chgtol:g}",
+            "vamplitudeeven amplitudeeven 0 dc 0",
+            "vamplitudeodd amplitudeodd 0 dc 0",
+            f"vparity parity 0 pulse(0 1 {FIRST_SLOT - EDGE:.6g} {EDGE / 2:.6g} {EDGE / 2:.6g} "
+            f"{PERIOD - EDGE / 2:.6g} {2 * PERIOD:.6g})",
+            "bamplitude amplitude 0 v = v(amplitudeeven)*v(parity) + v(amplitudeodd)*(1 - v(parity))",
+            "vspike spike 0 dc 0",
+            "vripple ripple 0 dc 0",
+            f"vrangesource rangesource 0 dc {level}",
+            f"vclearsource clearsource clearpulses pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + EDGE:.6g} 0)",
+            f"vclearpulses clearpulses 0 pulse(0 {{vdd}} {FIRST_SLOT + CLEAR_AT:.6g} {EDGE:.6g} {EDGE:.6g} "
+            f"{CLEAR_WIDTH - EDGE:.6g} {PERIOD:.6g})",
+            "vdone done 0 0",
+            "vramp ramp 0 1",
+            ".option method=gear reltol=1e-3 rshunt=1e12 gmin=1e-10 klu",
+            ".save v(rail) v(vdda) v(xchip.att) " + " ".join(f"v({s}{b})" for s in ("over", "under") for b in range(4))]
+
+
+def event_lines(search, names, record):
+    """Run to the read of the event whose amplitude is in the variable amplitude, then leave its code's bits
+    in the variables latched0 to 3. The tran's plot stays the run's, so the search's own vectors are kept in
+    the plot named by control, which is made current again after the read."""
+    stop = search.start(search.most_events)
+    lines = ["  let parity = events - 2 * floor(events / 2)",
+             "  if parity eq 0",
+             "    alter vamplitudeeven dc = $&amplitude",
+             "  else",
+             "    alter vamplitudeodd dc = $&amplitude",
+             "  end",
+             f"  let read = {FIRST_SLOT + READ_AT:.6g} + events * {PERIOD:.6g}",
+             "  delete all",
+             "  stop when time > $&read",
+             "  if events eq 0",
+             f"    tran 0.1n {stop:.6g} 0 {search.max_step:.6g}",
+             "    set result = $curplot",
+             "  else",
+             "    resume",
+             "    setplot $result",
+             "  end",
+             "  let last = length(time) - 1",
+             "  let half = v(vdda)[last] / 2"]
+    for bit, name in enumerate(names):
+        lines += [f"  let latched = v({name})[last] gt half", f"  set latched{bit} = \"$&latched\""]
+    lines += ["  setplot $control",
+              f"  echo \"{record}\" >> search.txt",
+              "  let events = events + 1"]
+    return lines
+
+
+def search_control(search):
+    """Control block that finds, per bit, the lowest grid event that sets it. low is the lowest index not
+    known to leave the bit unset and high the lowest known to set it, with len(grid) standing for none.
+    The first event is the bit's guess, later ones step away from it by doubling steps until the bit
+    changes, and the bracket is then halved. Bit 1's guess is its nominal trip, and each later bit's is
+    its nominal scaled as the bit before it came out, since a corner moves the four trips alike."""
+    names = [f"{SIDE[search.polarity]}{b}" for b in range(4)]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "setplot new", "set control = $curplot", "let events = 0", "let ratio = 1"]
+    for bit, (values, nominal) in enumerate(zip(search.grids, search.nominals)):
+        lines.append(f"compose grid{bit} values " + " ".join(f"{v:.6g}" for v in values))
+        lines += [f"let want = {nominal:.6g} * ratio", "let middle = 0", "let walking = 1",
+                  "while walking",
+                  f"  if grid{bit}[middle] ge want * 0.999999",
+                  "    let walking = 0",
+                  f"  else",
+                  f"    if middle ge length(grid{bit}) - 1",
+                  "      let walking = 0",
+                  "    else",
+                  "      let middle = middle + 1",
+                  "    end",
+                  "  end",
+                  "end"]
+        lines += ["let low = 0", f"let high = length(grid{bit})", "let stride = 1",
+                  "let setting = 0", "let clearing = 0",
+                  "while low < high",
+                  f"  let target = grid{bit}[middle]",
+                  f"  let amplitude = {search.polarity} * target / {PEAK_FACTOR:.9g}"]
+        lines += event_lines(search, names, f"event $&events bit {bit + 1} index $&middle target $&target")
+        lines += [f"  if $latched{bit}", "    let high = middle", "    let setting = 1",
+                  "  else", "    let low = middle + 1", "    let clearing = 1", "  end",
+                  "  if setting * clearing",
+                  "    let middle = floor((low + high) / 2)",
+                  "  else",
+                  "    if setting",
+                  "      let middle = high - stride",
+                  "      if middle < low",
+                  "        let middle = low",
+                  "      end",
+                  "    else",
+                  "      let middle = low - 1 + stride",
+                  "      if middle > high - 1",
+                  "        let middle = high - 1",
+                  "      end",
+                  "    end",
+                  "    let stride = 2 * stride",
+                  "  end",
+                  "end",
+                  f"if low < length(grid{bit})",
+                  f"  let ratio = grid{bit}[low] / {nominal:.6g}",
+                  "end"]
+    waves = " ".join(["v(rail)", "v(vdda)", "v(xchip.att)"] + [f"v({n})" for n in names])
+    lines += ["setplot $result", f"wrdata wave.txt {waves}", ".endc"]
+    return lines
+
+
+def search_include(search):
+    lines = [f"* generated by benches/stimuli.py for bench {search.name}; edit the tables there, then run make stimuli"]
+    lines += search_sources(search)
+    lines += search_control(search)
+    return "\n".join(lines) + "\n"
+
+
+SEARCHES = {
+    "trip_fine_over": (1, False),
+    "trip_fine_under": (-1, False),
+    "trip_coarse_over": (1, True),
+    "trip_coarse_under": (-1, True),
+}
+
+
+def include_text(name):
+    if name in SEARCHES:
+        return search_include(search_bench(name, *SEARCHES[name]))
+    return deck_include(name)
+
+
 def main(argv):
     folder = Path(__file__).resolve().parent / "lib"
-    names = argv[1:] or list(BENCHES)
+    names = argv[1:] or list(BENCHES) + list(SEARCHES)
     for name in names:
-        (folder / f"stim_{name}.sp").write_text(deck_include(name))
+        (folder / f"stim_{name}.sp").write_text(include_text(name))
     return 0
 
 

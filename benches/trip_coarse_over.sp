@@ -1,5 +1,4 @@
-trip train, coarse range, overshoot
+trip search, coarse range, overshoot
 .include lib/stim_trip_coarse_over.sp
 .include lib/chip.sp
-.include lib/events.sp
 .end

@@ -1,5 +1,4 @@
-trip train, coarse range, undershoot
+trip search, coarse range, undershoot
 .include lib/stim_trip_coarse_under.sp
 .include lib/chip.sp
-.include lib/events.sp
 .end

@@ -1,5 +1,4 @@
-trip train, fine range, undershoot
+trip search, fine range, undershoot
 .include lib/stim_trip_fine_under.sp
 .include lib/chip.sp
-.include lib/events.sp
 .end

@@ -113,43 +113,74 @@ the attenuator's ratio changes, so the coarse trips are twice the fine trips.
    * - OVER[0], UNDER[0]
      - 0.25 V
      - 0.5 V
-     - 55.5 and 49.8 mV
+     - 55.5 and 53.0 mV
    * - OVER[1], UNDER[1]
      - 0.5 V
      - 1.0 V
-     - 140.5 and 135.5 mV
+     - 140.5 and 128.7 mV
    * - OVER[2], UNDER[2]
      - 0.75 V
      - 1.5 V
-     - 224.6 and 221.2 mV
+     - 224.6 and 210.9 mV
    * - OVER[3], UNDER[3]
      - 1.0 V
      - 2.0 V
-     - 309.5 and 306.9 mV
+     - 309.5 and 293.1 mV
 
-The DC thresholds are those that the model bench printed at tt in the CI run of commit 42e7322, from block
+The DC thresholds are those that the model bench printed at tt in the CI run of commit afabea8, from block
 runs on the schematic of bias and the undershoot bit and the extracted overshoot bit. They
 lie well below the first peak that a nominal trip puts on ATT, because the comparator must integrate its
 overdrive over the lobe before the latch sets, and the ladder taps are placed for that.
 
-A trip train raises the event amplitude by 4 percent per event from one step below bit 1's limit to one
-step above bit 4's, with the latches cleared only before the first event. A bit's trip point is the
-excursion of the first event that sets it, so it reads high by up to one step. The trip points are
-untrimmed and include mismatch.
+A bit's trip point is the smallest excursion on its grid that sets it, with the latches cleared before
+each event. The grid steps 3 percent from one step below the bit's lower limit to one step above its upper
+limit, so a trip point reads high by up to one step. Each trip bench searches the four grids in one run:
+an event sits in a 250 ns slot with a clear before the next, the run stops at each event's read to choose
+the next excursion, and each bit's search starts at its nominal trip, scaled as the bit before it came
+out. A bit set by the lowest event of its grid reports that excursion, and a bit that no event sets
+reports 9.99 V. The trip points are untrimmed and include mismatch.
+
+The spread of the fine undershoot trips at the fast corner was recorded with sixteen mismatch samples
+(`make record-spread` on the netlists and trip bench of commit afabea8, with the schematic of bias, ctrl
+and the undershoot bit and the extracted att and obit). Bit 1 lies 4.2 sigma above its 0.1875 V limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Fast corner, 16 samples
+     - UNDER[0]
+     - UNDER[1]
+     - UNDER[2]
+     - UNDER[3]
+   * - mean
+     - 0.2312 V
+     - 0.4804 V
+     - 0.7353 V
+     - 0.9856 V
+   * - sigma
+     - 10.4 mV
+     - 15.8 mV
+     - 20.7 mV
+     - 16.8 mV
+
+The sigmas include the grid's quantization, since each sample's trip lies on a 3 percent step.
 
 .. figure:: trip_transfer.png
    :width: 100%
 
-   Bits set against excursion in both ranges, from the four trip trains of the CI run of commit 42e7322,
-   four mismatch samples at each corner, on the whole circuit. The grey boxes are the limits of each
-   bit's trip, and a cross marks a code that is not a thermometer code.
+   Bits set against excursion in both ranges, from the events of the four trip searches of the CI run of
+   commit afabea8, four mismatch samples at each corner, on the whole circuit. The searches run only the
+   events near each trip, so each step is drawn at its search's bracket. The grey boxes are the limits of
+   each bit's trip, and a cross marks a code that is not a thermometer code.
 
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run of commit 42e7322. In the whole circuit the attenuator
+Every figure in this section comes from the CI run of commit afabea8. In the whole circuit the attenuator
 and the overshoot bits are simulated from their extracted layouts, and bias, ctrl and the undershoot bits
-from their schematics with junction areas and estimated wire loads. The sign-off table calls these
+from their schematics with junction areas and wire loads, the undershoot bit's taken node by node from
+the overshoot bit's extraction. The sign-off table calls these
 figures schematic figures. The drawn attenuator and the drawn overshoot bit are also simulated alone from
 their extractions, loaded as in the whole circuit. Least and greatest are taken over the corners and
 samples that a row runs. Typical is the value at tt, or the mean of the four samples at tt where a row
@@ -163,13 +194,13 @@ from BLK in the function bench's waveforms.
 
    Response of the mirror filter of bit 1 of each polarity from ATT to its filtered node at each corner,
    and the overshoot filter's first peak against ATT's, from the filter bench of the CI run of commit
-   42e7322 on the whole circuit. The grey line marks 20 MHz.
+   afabea8 on the whole circuit. The grey line marks 20 MHz.
 
 .. figure:: latched_event.png
    :width: 80%
 
    A fine-range overshoot event of 1.3 times bit 4's nominal trip at tt, from the latency bench of the CI
-   run of commit 42e7322 on the whole circuit. The blue line marks the first peak at RAIL and the red line
+   run of commit afabea8 on the whole circuit. The blue line marks the first peak at RAIL and the red line
    OVER[3]'s rise. RST clears the code at the end of the slot.
 
 .. figure:: trip_frequency.png
@@ -208,7 +239,7 @@ and its load are common-centroid, the mirror diode and its copies are interdigit
 is common-centroid. The project's rule script measures the latch-up tie distance (LU.b) and the
 wide-metal spacing rules on both layouts.
 
-The sizes are the bounding boxes of the layouts that the CI run of commit 42e7322 drew.
+The sizes are the bounding boxes of the layouts that the CI run of commit afabea8 drew.
 
 .. list-table::
    :header-rows: 1
@@ -244,14 +275,17 @@ Model
 -----
 
 model/ledgewatch.va is a Verilog-A model of the macro with the same pins, compiled with OpenVAF. It holds the
-attenuator's two ratios and its high-pass, one first-order filter for each bit, each bit's DC threshold,
-a comparator that integrates its overdrive and sets the latch when the integral reaches a charge, followed
-by a fixed delay, reset-dominant latches with RST and BLK, and the power-on hold as a level of VDDA. The
-model bench of signoff/ledgewatch.toml extracts every parameter from short runs of the blocks at the
-corner and compares the model's fine trips with transistor trains stepped across a window around them.
+attenuator's two ratios and its high-pass, the coupling of RST's edges into ATT, one first-order filter
+for each bit, each bit's DC threshold and its tap's coupling to ATT, a comparator of two integrators in
+series (the first stage's sense node and the gain stage) followed by a fixed output delay, reset-dominant
+latches with RST and BLK, the block time after a RANGE edge, and the power-on hold as a level of VDDA
+followed by a delay. It uses no event functions. The model bench of signoff/ledgewatch.toml extracts every
+parameter from short runs of the blocks at the corner, finds the model's fine trips on a 0.5 percent grid
+and the transistors' by the trip benches' search across a window around them, and judges each bit against
+both ends of the transistors' bracket.
 
 The records below come from the model alone, with the parameters that the model bench extracts at tt, run
-by `make record-transfer` and `make record-frequency` on commit 436b162. The transfer record stepped 1 percent in both ranges and
+by `make record-transfer` and `make record-frequency` on commit afabea8. The transfer record stepped 1 percent in both ranges and
 polarities with a clear between events, 904 events, and found no code that is not a thermometer code and
 no bit that drops out above its trip.
 
@@ -265,38 +299,38 @@ no bit that drops out above its trip.
      - Bit 3
      - Bit 4
    * - transfer, fine overshoot
-     - 0.2421 V
-     - 0.4705 V
-     - 0.6882 V
-     - 0.9098 V
+     - 0.2465 V
+     - 0.5098 V
+     - 0.7592 V
+     - 0.9925 V
    * - transfer, fine undershoot
-     - 0.2258 V
-     - 0.4567 V
-     - 0.6814 V
-     - 0.8995 V
+     - 0.2416 V
+     - 0.4906 V
+     - 0.7439 V
+     - 0.9843 V
    * - transfer, coarse overshoot
-     - 0.4607 V
-     - 0.8954 V
-     - 1.3097 V
-     - 1.7286 V
+     - 0.4737 V
+     - 0.9797 V
+     - 1.4591 V
+     - 1.9266 V
    * - transfer, coarse undershoot
-     - 0.4297 V
-     - 0.8691 V
-     - 1.2939 V
-     - 1.7112 V
+     - 0.4737 V
+     - 0.9524 V
+     - 1.4439 V
+     - 1.9076 V
    * - frequency, fine overshoot at 5 MHz
      - 0.2054 V
-     - 0.4625 V
-     - 0.7011 V
-     - 0.9435 V
+     - 0.4718 V
+     - 0.7294 V
+     - 0.9817 V
    * - frequency, fine overshoot at 100 MHz
-     - 0.5664 V
-     - 0.8756 V
-     - 1.1554 V
-     - 1.4084 V
+     - 0.7759 V
+     - 1.3243 V
+     - 1.7825 V
+     - 2.1307 V
 
 The frequency record ran ten frequencies from 5 to 100 MHz in both ranges and polarities at 2 percent
-steps and found every bit set in every run. The trips are lowest between 7 and 14 MHz and rise steeply above
+steps and found every bit set in every run. The trips are lowest between 7 and 10 MHz and rise steeply above
 40 MHz, where the filter and the comparator's integration take more of each lobe.
 
 Open items
@@ -310,11 +344,11 @@ These items stand in signoff/pending.
 
    * - Item
      - Reason
-   * - model agreement
-     - In the CI run of commit 42e7322 the largest difference between the model's and the transistors'
-       fine trips was 7.52 percent at tt and 7.53 percent at slow. At fast the transistors' undershoot bit 1
-       was set by the first event of its window, at 0.2028 V, against the model's 0.2282 V, so that corner
-       reads a miss.
    * - CPU time
-     - A trip train takes 6 to 9 CPU-minutes against a budget of 3, so the whole CI run would not fit
-       120 minutes on a 2-core machine.
+     - The CI run of commit afabea8 took 305 CPU-minutes against a budget of 230, so CI would not fit
+       120 minutes on a 2-core machine. doc/cpu.rst gives each bench's share.
+   * - trip method
+     - In two slow samples of the fine undershoot trips the trip benches' search and the full rising
+       3 percent train with a clear before each event differ by one step on three of eight bits, the
+       search reading higher, because an event's trip depends on the events before it by up to about
+       1 percent.

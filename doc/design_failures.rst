@@ -381,9 +381,116 @@ Comparator delay in the model
    of its window at every corner, so row model_agreement read a miss. Steps into bit 1 of each polarity at tt
    took 26.9, 16.2, 11.8 and 9.4 ns (overshoot) at 20, 50, 100 and 200 mV of overdrive, close to 7 ns plus
    0.457 V ns over the overdrive, and no single delay fits the small lobes that set bit 1 and the large ones
-   that set bit 4. The model's comparator now integrates its overdrive and sets the latch when the integral
-   reaches comparator_charge, and its output follows the latch through a lag of comparator_delay. The bench
-   takes both from steps of 50 and 200 mV. In `signoff sim` of the model bench the largest difference was
+   that set bit 4. The model's comparator then integrated its overdrive and set the latch when the integral
+   reached a charge, and its output followed the latch through a lag of a fixed delay. The bench took
+   both from steps of 50 and 200 mV. In `signoff sim` of the model bench the largest difference was
    then 7.5 percent at tt and at slow. At fast the transistors' undershoot bit 1 was already set by the
-   first event of its window, at 0.2028 V, against the model's 0.2282 V, so the row misses there and stays
-   pending.
+   first event of its window, at 0.2028 V, against the model's 0.2282 V, so the row missed there.
+
+Cleared events from the operating point
+   The first form of the trip search ran each event as its own transient from the operating point with CLR
+   held high, which clears by construction. The operating point needs dynamic gmin stepping every time
+   (1,160 iterations, 3.3 s of the 5.8 s that one event took at typical), and more iterations for the
+   direct solve (400, 1,000) or source stepping did not converge. The search now runs one transient whose
+   events sit in 250 ns slots with a clear before each, as the specification's train does, and stops at
+   each event's read to choose the next one.
+
+Amplitude switch of the search
+   The next event's amplitude was first chosen by a floor() of time, which stepped the amplitude node
+   between two timepoints, and the run stopped with "timestep too small" at an attenuator node 3 ns before
+   the fifth slot. The switch between the two amplitude sources is now a pulse with 0.5 ns edges that
+   ends 0.5 ns before each slot, as the trains' tables did. The first slot then had no edge, the pin's
+   baseline was read between timepoints 5 ns apart, and event 0 read 0.232 V for a 0.2446 V event. The
+   pulse now also has an edge before the first slot.
+
+Charge tolerance of the search
+   Each run was made by hand on a copy of the run folder of `signoff sim` of trip_fine_over at tt without
+   samples (schematic of bias, ctrl and ubit, extracted att and obit), changing chgtol alone. With the
+   simulator's default of 1e-14 the search took 5,218 timepoints against 12,923 and 118 s against 207 s,
+   but bit 1 was unset at 0.2600 V and bit 2 at 0.5067 V, where the run with 1e-16 set both. With 1e-15 a
+   later form of the search took 4,117 timepoints against 5,978 and 85 s against 120 s, but bit 1 was
+   unset at 0.2520 V, where the run with 1e-16 set it. Each moved a trip up one 3 percent step, so chgtol
+   stays at 1e-16.
+
+Ladder centring on the search
+   On the specification's grid at typical, nominal, the fine undershoot trips were 0.2447, 0.5219, 0.7817
+   and 1.0433 V, and coarse undershoot bit 2 1.0433 V, outside 2 and 3 percent of their nominals, after
+   ubit took its wire loads from obit's extraction (schematic of bias, ctrl and ubit, extracted att and
+   obit). The lower ladder's segments went from 14.6, 26.3,
+   26.3 and 26.3 um to 15.6, 23.2, 25.2 and 25.2 um, which gave 0.2521, 0.4919, 0.7601 and 0.9824 V in
+   fine and 0.5040, 0.9825, 1.4758 and 1.9678 V in coarse (`signoff sim` of trip_fine_under and
+   trip_coarse_under at tt without samples). The overshoot trips were 0.2521, 0.5068, 0.7600 and 1.0133 V in
+   fine and 0.4893, 0.9839, 1.4759 and 1.9678 V in coarse, within both margins, and the upper ladder is
+   unchanged.
+   The model bench's own transistor search at tt, which runs other events before bit 1's, set fine
+   undershoot bit 1 at 0.2447 V in the CI run of commit afabea8, one step lower, as the dependence on
+   earlier events in Search against the full train allows.
+
+Search against the full train
+   Two samples of the fine undershoot trips at the slow corner were run three ways (`make record-methods`,
+   benches/methods.toml, schematic of bias, ctrl and ubit with the extracted att and obit): the search of
+   the trip bench, the full rising train of every grid event with a clear before each, and the 4 percent
+   train without clears that the trip benches ran before.
+
+   ============  ==================================  ==================================  ==================================
+   Sample        Search, bits 1 to 4 (V)             Full rising train (V)               4 percent train without clears (V)
+   ============  ==================================  ==================================  ==================================
+   slow 1        0.3099, 0.5873, 0.8550, 1.1069      0.3098, 0.5703, 0.8555, 1.1059      0.3122, 0.5847, 0.8654, 1.0953
+   slow 2        0.2673, 0.5376, 0.8061, 1.0421      0.2671, 0.5368, 0.7826, 1.0117      0.2775, 0.5407, 0.8003, 1.0528
+   ============  ==================================  ==================================  ==================================
+
+   The search took 22 and 14 events (349 and 250 s with eleven runs on eight cores), the full train 65
+   and 62 events (819 and 792 s) and the 4 percent train 43 and 42 events (315 and 316 s). The search and
+   the full train agree on five of the eight bits and differ by one 3 percent step on the other three,
+   each time with the search one step higher. The event at the disputed step sits within 0.2 percent of
+   the bit's threshold, and its outcome depends on the events before it. For sample 2 at 0.7826 V, bit 3
+   set in the full train after 47 events and as the first event after the operating point, but stayed
+   unset after four rising events from 0.7165 V, after one event of 1.04 V and after the search's own
+   events. Some state with a memory longer than one 250 ns slot (the bits' offset servos, near 1 us, or
+   VMID) moves a trip by up to about 1 percent, and a 3 percent grid turns that into a full step whenever
+   a threshold lies near a grid event. The search stays the trip benches' method, since the full train
+   costs three to four times as much, and the disagreement is listed in signoff/pending.
+
+Model against the transistors, second form
+   With the block time and the power-on hold taken from a ctrl run, the comparator law fitted per polarity
+   from steps of 20, 40 and 80 mV, the model's trips on a 0.5 percent grid and the transistors' by the
+   search, the model bench at tt read 999. The model tripped 8 to 11 percent below the transistors, and
+   five bits fell below their search windows. Block runs with ATT and the taps driven from ideal sources
+   split the gap in four. The fitted law put all of its fixed delay after the decision, so a short lobe
+   needed no more overdrive than a long one, and the delay from F crossing its tap to the gain stage
+   switching follows charge over overdrive plus a term in one over its square root (39.4, 24.1, 15.3,
+   10.1, 7.1 and 5.7 ns at 10 to 320 mV in overshoot bit 1), that of two integrators in series. Bit 4's
+   comparator is 11 to 17 percent slower than bit 1's. The taps follow ATT by 2.6 to 5.2 percent at
+   20 MHz, through VMID and the comparators' input capacitance. Each clear edge kicks ATT by about 15 mV
+   through about 2.9 fF from the reference input to RST in every drawn bit. The model now has a sense
+   integrator and a gain-stage integrator per bit with the output delay after them, each bit's tap
+   coupling to ATT from a least-squares fit over the first lobe, and RST's coupling into ATT, every one
+   fitted from block runs at the corner. The bench then read 4.33 percent at tt, 6.11 at slow and 4.53 at
+   fast (`signoff sim` of the model bench at each corner, before the CI run). A tanh clamp of 20 mV on the
+   sense integrator pinned it near zero and tripped bit 1 at 0.129 V, a rounded clamp moved steps 0.6 ns
+   early, and the clamps are now piecewise. The gain run had no timepoint at its event's start, which
+   read the rail's baseline 3.4 mV off and ratio_fine 0.5 percent high, so a flat source now puts one
+   there.
+
+Power-on hold of the model
+   In a 10 us joint ramp RST falls after the ramp has ended, so the supply at the fall of RST is the final
+   supply and gives the model no level to cross. The model bench takes the level at which ctrl's own
+   supply sense rises and the delay from there to the fall of RST, which reproduces the transistors'
+   release at 20.23 us in that ramp at tt.
+
+CI run time
+   The whole CI held about 520 CPU-minutes with the 4 percent trains, against a budget of 230. Three
+   levers were tried, each on one run made both ways where it could change a code. The search replaced the
+   trains and cut a trip bench from about 45 events to 14 on average over the corners, but each event
+   now costs about 700 timepoints against about 430, since every event lies near a trip and each clear
+   costs about 180. Each later bit's first event then took the bit before it into account, and the quiet
+   slots after a range change dropped their clears, which change no event's code. A looser charge
+   tolerance was refused, because it moved trips by a step (see Charge tolerance of the search). The CI
+   run of commit afabea8 took 305 CPU-minutes and 45 minutes on 8 cores, of which the four trip benches
+   took 162 and the bubble bench 38 (doc/cpu.rst), so the budget is still missed.
+
+Stale search record
+   A search deck appends one line per event to search.txt in its working folder, so a second run in the
+   same folder left the earlier run's lines in front and the measurement refused the record as out of
+   order. The model bench deletes the record before each of its searches. The trip benches run in folders
+   that signoff empties first, and a rerun by hand in a used folder still fails with that message.

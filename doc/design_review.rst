@@ -227,3 +227,58 @@ bench at each corner, on commit 436b162 less its last edits of documents).
      - rows model_fine_over_1 to model_fine_under_4, fault bias_ladder_segment (under bit 2 at 0.257 V at
        tt in `signoff sim` on a patched copy)
 
+
+The corner-closed circuit, with att and one obit drawn and extracted, was then read as netlists and as the
+waveforms and tables of a clean-clone CI run, and the open rows were worked through by hand against the
+netlists, the extracted obit and the model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - UNDER[0] in fine tripped at 0.2349 V at typical, 6 percent below nominal, and at 0.2028 V in one
+       fast sample against the 0.1875 V limit, about 1.5 sigma of margin.
+     - serious
+     - The lower ladder was re-centred on the search's trips once ubit carried its extracted loads, so every
+       fine trip at typical lies within 2 percent of nominal and every coarse trip within 3 percent.
+     - trip rows; `make record-spread` (16 samples of the fine undershoot trips at fast), whose mean and
+       sigma are in the datasheet (bit 1 4.2 sigma above its limit)
+   * - ubit carried 1 to 2 fF of estimated wiring on nodes where the extracted obit has 4 to 9 fF, so the
+       undershoot code was judged with loads that the drawn bit does not have.
+     - serious
+     - ubit's wire loads are taken node by node from obit's capacitance-only extraction, as the mirror image
+       of the same cell. The servo's nodes take obit's figures too, which belong to its larger servo
+       devices, so there the loads likely overstate ubit's own wiring.
+     - trip_fine_under and trip_coarse_under, filter bench
+   * - The model and the transistors were stepped on the same 4 percent grid, so the agreement row read
+       only 0, 3.8, 7.5 or 11.1 percent, and a transistor trip at the first event of its window read 999.
+     - serious
+     - The model's trips are found on a 0.5 percent grid, the transistors' on the specification's grid by
+       the trip benches' search around the model's trips, and each bit is judged against both ends of the
+       transistors' bracket. Each bit's comparator is two integrators in series fitted from overdrives of
+       20 to 80 mV, and its tap follows ATT by a coupling fitted from the gain run.
+     - row model_agreement, 4.33, 6.11 and 4.53 percent at tt, slow and fast in the CI run of commit
+       afabea8
+   * - The model held BLK for a fixed 0.4 us and released its power-on hold at a fixed 2.7 V.
+     - minor
+     - The block time, the hold's level and its delay come from a short ctrl run at the corner.
+     - model bench (block_time, hold_level, hold_delay), tests of the compiled model
+   * - The trip benches stepped 4 percent with no clear between events, where the specification steps
+       3 percent with the latches cleared between events, so every trip read up to 4 percent high.
+     - serious
+     - Each trip bench searches each bit's grid (3 percent steps from one step below the row's minimum to
+       one step above its maximum) with a clear before every event, starting at the nominal trip and
+       scaling each later bit's start by the bit before it. The bubble bench clears before each step.
+     - trip rows; tests of the search on an ideal converter in ngspice; the record of two slow samples
+       run three ways in doc/design_failures.rst, where the search and the full train differ by one step
+       on three of eight bits (open in signoff/pending)
+   * - CI took about 520 CPU-minutes, more than a 2-core machine can run in 120 minutes.
+     - serious
+     - The search cuts a trip bench from about 45 events to 8 to 22, quiet slots after a range change no
+       longer clear, and the model bench's transistor runs use the same search.
+     - the CPU table in doc/cpu.rst: 305 CPU-minutes and 45 minutes on 8 cores in the CI run of commit
+       afabea8, so the budget is still missed and stays open in signoff/pending

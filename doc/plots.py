@@ -31,7 +31,7 @@ TRAINS = {
     ("coarse", "over"): "trip_coarse_over",
     ("coarse", "under"): "trip_coarse_under",
 }
-EVENT_LINE = re.compile(r"event (\d+) excursion (\d+\.\d+) code ([01]{4})")
+EVENT_LINE = re.compile(r"event (\d+)(?: bit [1-4] index \d+)? excursion (\d+\.\d+) code ([01]{4})")
 RELEASE_LINE = re.compile(r"reset falls at (\S+) us with vdda (\S+) V")
 SAMPLE_FOLDER = re.compile(r"([a-z_]+?)_sample_(\d+)")
 RECORD_COLUMNS = ("frequency_mhz", "range", "polarity", "bit1_v", "bit2_v", "bit3_v", "bit4_v")
@@ -74,7 +74,7 @@ class PlotError(Exception):
 
 
 def read_events(path):
-    """Excursions and codes of a trip train from the event lines of its post.log."""
+    """Excursions and codes of a trip search or train from the event lines of its post.log."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
@@ -145,6 +145,8 @@ def plot_transfer(spec, target):
                 except PlotError as error:
                     unread.append(str(error))
                     continue
+                # a search runs its events in any order, so they are drawn by excursion
+                excursions, codes = zip(*sorted(zip(excursions, codes)))
                 levels = [sum(code) for code in codes]
                 label = f"{polarity}shoot, {corner}" if sample <= 1 else None
                 panel.step(excursions, levels, where="post", linestyle=style, linewidth=0.9,
@@ -341,6 +343,28 @@ def read_values(path):
     return rows
 
 
+def spread(rows, corner, prefix="fine_under"):
+    """Mean, sample sigma and count of each bit's trip over the corner's mismatch samples, as {bit: (mean,
+    sigma, count)}, and bit 1's distance from its row's minimum in sigma."""
+    windows = trip_windows()
+    result = {}
+    for bit in range(1, 5):
+        values = [value for row, where, sample, value, _, _ in rows
+                  if row == f"{prefix}_{bit}" and where == corner and sample > 0]
+        if len(values) < 2:
+            raise PlotError(f"{prefix}_{bit} has {len(values)} samples at {corner}, fewer than two")
+        if any(value >= measure.NEVER_SET for value in values):
+            raise PlotError(f"{prefix}_{bit} has a sample that never set")
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+        result[bit] = (mean, sigma, len(values))
+    scale, polarity = prefix.split("_")
+    least = windows[(scale, polarity, 1)][0]
+    mean, sigma, _ = result[1]
+    margin = (mean - least) / sigma if sigma > 0 else math.inf
+    return result, margin
+
+
 def characteristics(rows):
     """Least, typical and greatest of each row over corners and samples, typical being the mean at tt."""
     table = {}
@@ -476,8 +500,20 @@ def main(arguments):
     parser.add_argument("--records", default=str(ROOT / "build" / "records"),
                         help="folder of the model's records, which CI does not make")
     parser.add_argument("--output", default=str(ROOT / "doc"), help="folder of the plots")
+    parser.add_argument("--spread", metavar="CORNER",
+                        help="print the mean and sigma of the fine undershoot trips at CORNER from the run's values.csv")
     options = parser.parse_args(arguments)
     run = Path(options.run)
+    if options.spread:
+        try:
+            bits, margin = spread(read_values(run / "spec" / "values.csv"), options.spread)
+        except (PlotError, KeyError) as error:
+            print(f"spread: {error}", file=sys.stderr)
+            return 1
+        for bit, (mean, sigma, count) in bits.items():
+            print(f"fine undershoot bit {bit}: mean {mean:.4f} V, sigma {sigma * 1e3:.1f} mV, {count} samples")
+        print(f"bit 1 lies {margin:.2f} sigma above its row's minimum")
+        return 0
     layout = Path(options.layout) if options.layout else run.parent / "layout"
     records = Path(options.records)
     output = Path(options.output)

@@ -85,23 +85,41 @@ xdrivep      drive    state    vdda     vdda sg13_hv_pmos w=1u l=0.5u as=0.34p a
 xdriven      drive    state    vss      vss  sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; small, drives only the output stage
 xoutp        out      drive    vdda     vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; 50 fF in about 1 ns
 xoutn        out      drive    vss      vss  sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; half the pmos, for even edges
-* estimated wire loads
-cwiref       f        vss      3f
-cwired       d        vss      1f
-cwirequietbias quietbias vss   2f
-cwirecopygate copygate vss     1f
-cwiretail    tail     vss      1f
-cwirecommon  common   vss      1f
-cwiresense   sense    vss      1f
-cwiremirror  mirror   vss      2f
-cwiretrip    trip     vss      2f
-cwirepass    pass     vss      2f
-cwireset     set      vss      2f
-cwireheld    held     vss      2f
-cwireinverse inverse  vss      2f
-cwirehold    hold     vss      2f
-cwirestate   state    vss      2f
-cwiredrive   drive    vss      2f
+* wire loads node by node from the capacitance-only extraction of the drawn obit (build/layout/obit.gds), the same cell mirrored
+cwiretail      tail      vss      15.5f
+cwireattdrain  attdrain  vss      11.6f
+cwirefdrain    fdrain    vss      5.7f
+cwireload      load      vss      13.1f
+cwirebottom    bottom    vss      3.4f
+cwirelift      lift      vss      26.1f
+cwiref         f         vss      18.5f
+cwired         d         vss      10.8f
+cwirecopy      copy      vss      5.9f
+cwirecopygate  copygate  vss      11.0f
+cwirereturn    return    vss      4.7f
+cwirecascode   cascode   vss      12.7f
+cwiretrim      trim      vss      28.4f
+cwireservotail servotail vss      13.4f
+cwireleftcas   leftcas   vss      6.1f
+cwirerightcas  rightcas  vss      4.1f
+cwireleft      left      vss      38.7f
+cwireright     right     vss      40.7f
+cwireturn      turn      vss      29.4f
+cwirecommon    common    vss      9.4f
+cwirethcas     thcas     vss      5.1f
+cwirefcas      fcas      vss      5.6f
+cwiremirror    mirror    vss      9.2f
+cwiresense     sense     vss      4.7f
+cwiretrip      trip      vss      4.1f
+cwirepass      pass      vss      1.8f
+cwireset       set       vss      4.7f
+cwireheld      held      vss      2.0f
+cwireinverse   inverse   vss      5.4f
+cwirehold      hold      vss      1.5f
+cwirestate     state     vss      8.6f
+cwiredrive     drive     vss      3.6f
+* quietbias has no twin in obit and keeps its estimate, small beside its 1.2 pF
+cwirequietbias quietbias vss      2.0f
 * the well entries stand for the n-wells of the pairs, the servo's on the buffer's tail
 cwelltail    tail     vss      15f
 cwellcommon  common   vss      5f

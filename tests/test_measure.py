@@ -62,17 +62,17 @@ def test_first_peak_reads_magnitude_and_sign():
     assert measure.first_peak(coarse, ring, 0.0, -1)[0] == pytest.approx(0.4 * stimuli.PEAK_FACTOR, rel=5e-4)
 
 
-def test_trip_train_finds_each_trip_to_one_step():
-    bench = stimuli.bench("trip_fine_over")
+def test_landed_train_finds_each_trip_to_one_step():
+    bench = stimuli.bench("landed_fine_under")
     trips = [0.26, 0.52, 0.71, 1.05]
-    wave = synthetic_wave(bench, trips, [9, 9, 9, 9])
+    wave = synthetic_wave(bench, [9] * 4, trips)
     figures = measure.measure_trip(bench, wave)
     for bit, trip in enumerate(trips, start=1):
         assert trip <= figures[f"bit{bit}_v"] < trip * stimuli.STEP * 1.01
 
 
-def test_trip_train_reports_set_by_first_event_and_never_set():
-    bench = stimuli.bench("trip_fine_under")
+def test_landed_train_reports_set_by_first_event_and_never_set():
+    bench = stimuli.bench("landed_fine_under")
     wave = synthetic_wave(bench, [9] * 4, [0.01, 0.52, 0.71, 50.0])
     figures = measure.measure_trip(bench, wave)
     assert figures["bit1_v"] == 0.0
@@ -84,19 +84,19 @@ def cut(wave, stop):
     return {name: values[kept] for name, values in wave.items()}
 
 
-def test_trip_train_may_end_once_every_bit_is_set():
-    bench = stimuli.bench("trip_fine_over")
+def test_landed_train_may_end_once_every_bit_is_set():
+    bench = stimuli.bench("landed_fine_under")
     trips = [0.26, 0.52, 0.71, 0.9]
-    wave = synthetic_wave(bench, trips, [9, 9, 9, 9])
-    last = next(i for i, s in enumerate(bench.slots) if s.excursion >= 0.9)
+    wave = synthetic_wave(bench, [9] * 4, trips)
+    last = next(i for i, s in enumerate(bench.slots) if abs(s.excursion) >= 0.9)
     whole = measure.measure_trip(bench, wave)
     ended = measure.measure_trip(bench, cut(wave, bench.start(last) + stimuli.READ_AT + 2e-9))
     assert ended == whole
     assert 0.9 <= ended["bit4_v"] < 0.9 * stimuli.STEP * 1.01
 
 
-def test_trip_train_that_ends_with_a_bit_unset_fails():
-    bench = stimuli.bench("trip_fine_under")
+def test_landed_train_that_ends_with_a_bit_unset_fails():
+    bench = stimuli.bench("landed_fine_under")
     wave = synthetic_wave(bench, [9] * 4, [0.26, 0.52, 0.71, 0.9])
     early = next(i for i, s in enumerate(bench.slots) if abs(s.excursion) >= 0.8)
     with pytest.raises(measure.MeasureError, match="before every bit was set"):
@@ -105,20 +105,38 @@ def test_trip_train_that_ends_with_a_bit_unset_fails():
         measure.measure_trip(bench, cut(wave, bench.start(0) + 1e-9))
 
 
-def test_trip_deck_ends_on_its_own_polarity_only():
-    over = stimuli.deck_include("trip_coarse_over")
-    under = stimuli.deck_include("trip_fine_under")
-    assert "u(v(over3)-{vdd}/2)" in over and "under" not in over.split("bdone")[1].split("\n")[0]
-    assert "u(v(under0)-{vdd}/2)" in under and "v(over" not in under
+def test_trip_decks_read_their_own_polarity_only():
+    over = stimuli.include_text("trip_coarse_over")
+    under = stimuli.include_text("trip_fine_under")
+    assert "v(over3)[last]" in over and "v(under0)[last]" not in over
+    assert "v(under0)[last]" in under and "v(over0)[last]" not in under
+    assert "vrangesource rangesource 0 dc {vdd}" in over and "vrangesource rangesource 0 dc 0" in under
+    landed = stimuli.deck_include("landed_fine_under")
+    assert "u(v(under0)-{vdd}/2)" in landed and "v(over" not in landed
     assert "vdone done 0 0" in stimuli.deck_include("bubble")
 
 
-def test_trip_train_starts_below_and_ends_above_each_window():
-    bench = stimuli.bench("trip_coarse_over")
-    values = [s.excursion for s in bench.slots]
-    assert values[0] < 0.375 and values[-1] > 2.4
-    assert all(b / a == pytest.approx(stimuli.STEP) or b / a > stimuli.STEP for a, b in zip(values, values[1:]))
-    assert any(0.625 < v < 0.8 for v in values)
+def test_ascending_train_holds_every_grid_event_once_rising():
+    bench = stimuli.bench("ascending_fine_under")
+    search = stimuli.search_bench("trip_fine_under", -1, False)
+    values = [-s.excursion for s in bench.slots]
+    assert values == sorted(values)
+    assert all(s.clear for s in bench.slots)
+    wanted = sorted(v for g in search.grids for v in g)
+    assert values == pytest.approx(wanted, rel=1e-12)
+
+
+def test_ascending_train_takes_each_trip_on_its_own_grid():
+    grids = [[0.18, 0.19, 0.2], [0.195, 0.21]]
+    targets = [0.18, 0.19, 0.195, 0.2, 0.21]
+    excursions = [t * 1.001 for t in targets]
+    # bit 1 is first set at 0.195, an event of bit 2's grid, so its own trip is 0.2
+    codes = [(0, 0), (0, 0), (1, 0), (1, 0), (1, 1)]
+    trips = measure.own_grid_trips(targets, excursions, codes, grids)
+    assert trips == pytest.approx([0.2002, 0.21021])
+    assert measure.own_grid_trips(targets, excursions, [(0, 0)] * 5, grids) == [measure.NEVER_SET] * 2
+    with pytest.raises(measure.MeasureError):
+        measure.own_grid_trips(targets, excursions, codes, [[0.5]])
 
 
 def test_trip_points_rejects_unequal_inputs():

@@ -186,3 +186,38 @@ def test_characteristics_table_known_answer():
 def test_characteristics_table_fails_without_a_configuration(tmp_path):
     with pytest.raises(plots.PlotError):
         plots.characteristics_table(tmp_path)
+
+
+def spread_rows(values, corner="fast"):
+    return [(f"fine_under_{bit}", corner, sample, value * bit, "V", "schematic")
+            for bit in range(1, 5) for sample, value in enumerate(values, start=1)]
+
+
+def test_spread_gives_mean_sigma_and_margin():
+    rows = spread_rows([0.2, 0.22, 0.24]) + spread_rows([0.5, 0.9], corner="tt")
+    bits, margin = plots.spread(rows, "fast")
+    mean, sigma, count = bits[1]
+    assert (mean, count) == (pytest.approx(0.22), 3)
+    assert sigma == pytest.approx(0.02)
+    assert bits[2][0] == pytest.approx(0.44) and bits[2][1] == pytest.approx(0.04)
+    assert margin == pytest.approx((0.22 - 0.1875) / 0.02)
+
+
+def test_spread_needs_samples_and_set_bits():
+    with pytest.raises(plots.PlotError):
+        plots.spread(spread_rows([0.2]), "fast")
+    with pytest.raises(plots.PlotError):
+        plots.spread(spread_rows([0.2, 0.22]), "slow")
+    with pytest.raises(plots.PlotError):
+        plots.spread(spread_rows([0.2, 9.99]), "fast")
+
+
+def test_search_event_lines_are_read(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("event 0 bit 1 index 11 excursion 0.2520 code 1000\n"
+                    "event 1 bit 1 index 10 excursion 0.2447 code 0000\nbit1_v = 0.252\n")
+    excursions, codes = plots.read_events(path)
+    assert excursions == [0.252, 0.2447] and codes == [(1, 0, 0, 0), (0, 0, 0, 0)]
+    path.write_text("event 0 bit 7 index 11 excursion 0.2520 code 1000\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_events(path)

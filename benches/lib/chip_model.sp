@@ -1,20 +1,33 @@
 * a deck sets a model_ value by a .param line after this include, since the last value of a parameter wins
 * typical parameters as the model bench extracts them at tt, for the records; the model bench sets its own
-.param model_ratio_fine=0.45753 model_ratio_coarse=0.24067 model_highpass_tau=103.66n
-.param model_tau_over0=1.2309n model_tau_over1=1.2369n model_tau_over2=1.1954n model_tau_over3=1.1576n
-.param model_tau_under0=1.2421n model_tau_under1=1.3025n model_tau_under2=1.3011n model_tau_under3=1.2611n
-.param model_threshold_over0=0.055518 model_threshold_over1=0.14051 model_threshold_over2=0.22456 model_threshold_over3=0.30952
-.param model_threshold_under0=0.049751 model_threshold_under1=0.13552 model_threshold_under2=0.22124 model_threshold_under3=0.3069
-.param model_comparator_charge=0.45227n model_comparator_delay=6.7618n model_block_time=0.4u model_hold_level=2.7
+.param model_ratio_fine=0.454913 model_ratio_coarse=0.234731 model_highpass_tau=105.245n model_reset_coupling=0.00995927
+.param model_tau_over0=1.23001n model_tau_over1=1.2361n model_tau_over2=1.19454n model_tau_over3=1.1567n
+.param model_tau_under0=1.25594n model_tau_under1=1.27682n model_tau_under2=1.26255n model_tau_under3=1.23575n
+.param model_threshold_over0=0.0555185 model_threshold_over1=0.140508 model_threshold_over2=0.224564 model_threshold_over3=0.309524
+.param model_threshold_under0=0.0529861 model_threshold_under1=0.128707 model_threshold_under2=0.210855 model_threshold_under3=0.293065
+.param model_coupling_over0=0.0277361 model_coupling_over1=0.0331507 model_coupling_over2=0.0381485 model_coupling_over3=0.0407717
+.param model_coupling_under0=0.0333003 model_coupling_under1=0.040578 model_coupling_under2=0.04528 model_coupling_under3=0.0472781
+.param model_comparator_charge_over0=0.211751n model_comparator_charge_over1=0.170477n model_comparator_charge_over2=0.171567n model_comparator_charge_over3=0.157669n
+.param model_comparator_charge_under0=0.191846n model_comparator_charge_under1=0.158718n model_comparator_charge_under2=0.140332n model_comparator_charge_under3=0.135099n
+.param model_gain_time_over0=7.82046n model_gain_time_over1=16.306n model_gain_time_over2=18.4421n model_gain_time_over3=21.4661n
+.param model_gain_time_under0=14.9456n model_gain_time_under1=27.2822n model_gain_time_under2=36.263n model_gain_time_under3=39.274n
+.param model_output_delay_over=2.81343n model_output_delay_under=3.17174n
+.param model_block_time=986.62n model_hold_level=2.78174 model_hold_delay=11.7994u
 .model ledgewatch_model ledgewatch
 + ratio_fine={model_ratio_fine} ratio_coarse={model_ratio_coarse} highpass_tau={model_highpass_tau}
++ reset_coupling={model_reset_coupling}
 + tau_over0={model_tau_over0} tau_over1={model_tau_over1} tau_over2={model_tau_over2} tau_over3={model_tau_over3}
 + tau_under0={model_tau_under0} tau_under1={model_tau_under1} tau_under2={model_tau_under2} tau_under3={model_tau_under3}
-+ threshold_over0={model_threshold_over0} threshold_over1={model_threshold_over1}
-+ threshold_over2={model_threshold_over2} threshold_over3={model_threshold_over3}
-+ threshold_under0={model_threshold_under0} threshold_under1={model_threshold_under1}
-+ threshold_under2={model_threshold_under2} threshold_under3={model_threshold_under3}
-+ comparator_charge={model_comparator_charge} comparator_delay={model_comparator_delay} block_time={model_block_time} hold_level={model_hold_level}
++ threshold_over0={model_threshold_over0} threshold_over1={model_threshold_over1} threshold_over2={model_threshold_over2} threshold_over3={model_threshold_over3}
++ threshold_under0={model_threshold_under0} threshold_under1={model_threshold_under1} threshold_under2={model_threshold_under2} threshold_under3={model_threshold_under3}
++ coupling_over0={model_coupling_over0} coupling_over1={model_coupling_over1} coupling_over2={model_coupling_over2} coupling_over3={model_coupling_over3}
++ coupling_under0={model_coupling_under0} coupling_under1={model_coupling_under1} coupling_under2={model_coupling_under2} coupling_under3={model_coupling_under3}
++ comparator_charge_over0={model_comparator_charge_over0} comparator_charge_over1={model_comparator_charge_over1} comparator_charge_over2={model_comparator_charge_over2} comparator_charge_over3={model_comparator_charge_over3}
++ comparator_charge_under0={model_comparator_charge_under0} comparator_charge_under1={model_comparator_charge_under1} comparator_charge_under2={model_comparator_charge_under2} comparator_charge_under3={model_comparator_charge_under3}
++ gain_time_over0={model_gain_time_over0} gain_time_over1={model_gain_time_over1} gain_time_over2={model_gain_time_over2} gain_time_over3={model_gain_time_over3}
++ gain_time_under0={model_gain_time_under0} gain_time_under1={model_gain_time_under1} gain_time_under2={model_gain_time_under2} gain_time_under3={model_gain_time_under3}
++ output_delay_over={model_output_delay_over} output_delay_under={model_output_delay_under}
++ block_time={model_block_time} hold_level={model_hold_level} hold_delay={model_hold_delay}
 * the three nodes after vdda and ground are the model's probes of att, rst and blk, named as in the macro
 nchip rail vref range clr over0 over1 over2 over3 under0 under1 under2 under3 vdda 0 xchip.att xchip.rst xchip.blk ledgewatch_model
 

@@ -30,74 +30,77 @@ characteristics over the corners, and model/ledgewatch.va is the macro's behavio
 ## Results
 
 The tables are spec/table.md of the three configurations in one run of `.ci/run` in a clean clone of commit
-42e7322 with an empty HOME, which took 79 minutes on 8 cores. In the whole circuit the attenuator and the
-overshoot bits are simulated from their extracted layouts and bias, ctrl and ubit from their schematics with
-junction areas and estimated wire loads. The sign-off tool labels every row of the whole circuit "on the
-schematic", so there that label means partly extracted. The drawn blocks' own rows are on their extracted
-layouts. The verdict of that run is SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for both drawn
-blocks, so it is not a sign-off.
+afabea8 with an empty HOME, which took 45 minutes on 8 cores and 305 CPU-minutes (doc/cpu.rst). In the
+whole circuit the attenuator and the overshoot bits are simulated from their extracted layouts and bias,
+ctrl and ubit from their schematics with junction areas and wire loads (ubit's taken from obit's
+extraction). The sign-off tool labels every row of the whole circuit "on the schematic", so there that
+label means partly extracted. The drawn blocks' own rows are on their extracted layouts. Each trip point
+is the smallest excursion on the specification's 3 percent grid that sets its bit, with a clear before
+every event. The verdict of that run is SIGNOFF PASS for all three configurations. Two items of the
+project's own stay open in signoff/pending: CI's CPU time and the agreement of the trip search with the
+full rising train.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| fine range, overshoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 | 0.27742 | V | slow sample 4 | 0.23716 | 0.27742 | met on the schematic |
-| fine range, overshoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 | 0.51984 | V | slow sample 3 | 0.4804 | 0.51984 | met on the schematic |
-| fine range, overshoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 | 0.83232 | V | slow sample 1 | 0.76934 | 0.83232 | met on the schematic |
-| fine range, overshoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0529 | V | slow sample 1 | 0.97329 | 1.0529 | met on the schematic |
-| fine range, undershoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 | 0.2028 | V | fast sample 2 | 0.2028 | 0.26679 | met on the schematic |
-| fine range, undershoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 | 0.56215 | V | slow sample 1 | 0.48043 | 0.56215 | met on the schematic |
-| fine range, undershoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 | 0.83215 | V | slow sample 1 | 0.73988 | 0.83215 | met on the schematic |
-| fine range, undershoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0528 | V | slow sample 1 | 0.97338 | 1.0528 | met on the schematic |
-| coarse range, overshoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 | 0.5336 | V | slow sample 1 | 0.47447 | 0.5336 | met on the schematic |
-| coarse range, overshoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0397 | V | slow sample 1 | 0.96066 | 1.0397 | met on the schematic |
-| coarse range, overshoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 | 1.6007 | V | slow sample 1 | 1.4776 | 1.6007 | met on the schematic |
-| coarse range, overshoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 | 1.9443 | V | tt sample 2 | 1.9443 | 2.0253 | met on the schematic |
-| coarse range, undershoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 | 0.42121 | V | fast sample 2 | 0.42121 | 0.53305 | met on the schematic |
-| coarse range, undershoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0799 | V | slow sample 1 | 0.961 | 1.0799 | met on the schematic |
-| coarse range, undershoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 | 1.6006 | V | slow sample 1 | 1.478 | 1.6006 | met on the schematic |
-| coarse range, undershoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 | 1.9444 | V | fast sample 4 | 1.9444 | 2.0251 | met on the schematic |
-| fine range, overshoot bit 2 within 10 percent | at least 0.45, at most 0.55 | 0.51984 | V | slow sample 3 | 0.4804 | 0.51984 | met on the schematic (stretch) |
-| fine range, overshoot bit 3 within 10 percent | at least 0.675, at most 0.825 | 0.83232 | V | slow sample 1 | 0.76934 | 0.83232 | missed on the schematic (stretch) |
-| fine range, overshoot bit 4 within 10 percent | at least 0.9, at most 1.1 | 1.0529 | V | slow sample 1 | 0.97329 | 1.0529 | met on the schematic (stretch) |
-| fine range, undershoot bit 2 within 10 percent | at least 0.45, at most 0.55 | 0.56215 | V | slow sample 1 | 0.48043 | 0.56215 | missed on the schematic (stretch) |
-| fine range, undershoot bit 3 within 10 percent | at least 0.675, at most 0.825 | 0.83215 | V | slow sample 1 | 0.73988 | 0.83215 | missed on the schematic (stretch) |
-| fine range, undershoot bit 4 within 10 percent | at least 0.9, at most 1.1 | 1.0528 | V | slow sample 1 | 0.97338 | 1.0528 | met on the schematic (stretch) |
-| latch time after the first peak, latest bit, events of 1.3 times each nominal trip in both ranges | at least -30, at most 30 | 9.7298 | ns | slow | 6.7046 | 9.7298 | met on the schematic |
+| fine range, overshoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 | 0.27533 | V | slow sample 1 | 0.2445 | 0.27533 | met on the schematic |
+| fine range, overshoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 | 0.53758 | V | slow sample 3 | 0.47765 | 0.53758 | met on the schematic |
+| fine range, overshoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 | 0.80643 | V | slow sample 3 | 0.7598 | 0.80643 | met on the schematic |
+| fine range, overshoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0735 | V | slow sample 4 | 0.98365 | 1.0735 | met on the schematic |
+| fine range, undershoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 | 0.3099 | V | slow sample 1 | 0.22385 | 0.3099 | met on the schematic |
+| fine range, undershoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 | 0.5864 | V | slow sample 1 | 0.47761 | 0.5864 | met on the schematic |
+| fine range, undershoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 | 0.855 | V | slow sample 1 | 0.73799 | 0.855 | met on the schematic |
+| fine range, undershoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.1074 | V | slow sample 1 | 0.95517 | 1.1074 | met on the schematic |
+| coarse range, overshoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 | 0.53469 | V | slow sample 1 | 0.47511 | 0.53469 | met on the schematic |
+| coarse range, overshoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 0.9551 | V | tt sample 4 | 0.9551 | 1.0134 | met on the schematic |
+| coarse range, overshoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 | 1.5658 | V | fast sample 1 | 1.4751 | 1.5658 | met on the schematic |
+| coarse range, overshoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 | 1.9105 | V | slow sample 2 | 1.9105 | 2.0268 | met on the schematic |
+| coarse range, undershoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 | 0.60168 | V | slow sample 1 | 0.46125 | 0.60168 | met on the schematic |
+| coarse range, undershoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.1406 | V | slow sample 1 | 0.98229 | 1.1406 | met on the schematic |
+| coarse range, undershoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 | 1.6611 | V | slow sample 1 | 1.4752 | 1.6611 | met on the schematic |
+| coarse range, undershoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 | 1.9099 | V | fast sample 3 | 1.9099 | 2.0879 | met on the schematic |
+| fine range, overshoot bit 2 within 10 percent | at least 0.45, at most 0.55 | 0.53758 | V | slow sample 3 | 0.47765 | 0.53758 | met on the schematic (stretch) |
+| fine range, overshoot bit 3 within 10 percent | at least 0.675, at most 0.825 | 0.80643 | V | slow sample 3 | 0.7598 | 0.80643 | met on the schematic (stretch) |
+| fine range, overshoot bit 4 within 10 percent | at least 0.9, at most 1.1 | 1.0735 | V | slow sample 4 | 0.98365 | 1.0735 | met on the schematic (stretch) |
+| fine range, undershoot bit 2 within 10 percent | at least 0.45, at most 0.55 | 0.5864 | V | slow sample 1 | 0.47761 | 0.5864 | missed on the schematic (stretch) |
+| fine range, undershoot bit 3 within 10 percent | at least 0.675, at most 0.825 | 0.855 | V | slow sample 1 | 0.73799 | 0.855 | missed on the schematic (stretch) |
+| fine range, undershoot bit 4 within 10 percent | at least 0.9, at most 1.1 | 1.1074 | V | slow sample 1 | 0.95517 | 1.1074 | missed on the schematic (stretch) |
+| latch time after the first peak, latest bit, events of 1.3 times each nominal trip in both ranges | at least -30, at most 30 | 10.708 | ns | slow | 6.7798 | 10.708 | met on the schematic |
 | bits set by 100 mV (amplitude) of 1 MHz ripple on the rail, both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | bits set by a 10 us joint ramp of VDDA and the rail with CLR released | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | leading-polarity bits set by 1.3 V events of each polarity after the power-up ramp | at least 8, at most 8 | 8 |  | tt | 8 | 8 | met on the schematic |
 | bits at or above bit k set by one 0.5 ns spike of 1.5 times bit k's nominal trip | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | codes that are not thermometer codes, 16 amplitude steps per polarity and range | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| largest voltage between two terminals of any transistor on ATT, the range switch node or a filter node, 2.5 V excursions of either polarity in both ranges | at most 3.6 | 3.5218 | V | fast | 2.9852 | 3.5218 | met on the schematic |
-| loss of the 20 MHz peak through the mirror filter | at most 3 | 1.9259 | % | slow | 1.1865 | 1.9259 | met on the schematic |
+| largest voltage between two terminals of any transistor on ATT, the range switch node or a filter node, 2.5 V excursions of either polarity in both ranges | at most 3.6 | 3.521 | V | fast | 2.9853 | 3.521 | met on the schematic |
+| loss of the 20 MHz peak through the mirror filter | at most 3 | 1.1888 | % | fast | 0.89682 | 1.1888 | met on the schematic |
 | phase margin of the reference loop | at least 45 | 80.238 | deg | fast | 80.238 | 83.513 | met on the schematic |
-| phase margin of the overshoot mirror filter | at least 45 | 79.02 | deg | fast | 79.02 | 80.738 | met on the schematic |
-| phase margin of the undershoot mirror filter | at least 45 | 87.872 | deg | fast | 87.872 | 91.092 | met on the schematic |
-| phase margin of the overshoot filter's offset servo | at least 45 | 80.823 | deg | fast | 80.823 | 81.175 | met on the schematic |
-| phase margin of the undershoot filter's offset servo | at least 45 | 79.344 | deg | fast | 79.344 | 84.556 | met on the schematic |
+| phase margin of the overshoot mirror filter | at least 45 | 79.046 | deg | fast | 79.046 | 80.769 | met on the schematic |
+| phase margin of the undershoot mirror filter | at least 45 | 74.619 | deg | fast | 74.619 | 78.104 | met on the schematic |
+| phase margin of the overshoot filter's offset servo | at least 45 | 80.816 | deg | fast | 80.816 | 81.168 | met on the schematic |
+| phase margin of the undershoot filter's offset servo | at least 45 | 78.531 | deg | fast | 78.531 | 83.967 | met on the schematic |
 | VDDA current, idle, from a transient | at most 0.8 | 0.60403 | mA | tt | 0.60403 | 0.60403 | met on the schematic |
 | wrong code bits over a fixed event sequence in both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | wrong code bits over a fixed event sequence in both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| largest difference between the model's and the transistors' fine-range trip points | at most 10 | 999 | % | fast | 7.5161 | 999 | missed on the schematic |
-| the model's fine overshoot bit 1 trip, with parameters from block runs at the corner | at least 0.1875, at most 0.3125 | 0.23733 | V | fast | 0.23733 | 0.25669 | met on the schematic |
-| the model's fine overshoot bit 2 trip, with parameters from block runs at the corner | at least 0.4, at most 0.6 | 0.48078 | V | tt | 0.48078 | 0.49985 | met on the schematic |
-| the model's fine overshoot bit 3 trip, with parameters from block runs at the corner | at least 0.6, at most 0.9 | 0.71143 | V | tt | 0.71143 | 0.71166 | met on the schematic |
-| the model's fine overshoot bit 4 trip, with parameters from block runs at the corner | at least 0.8, at most 1.2 | 0.93641 | V | fast | 0.93641 | 0.93651 | met on the schematic |
-| the model's fine undershoot bit 1 trip, with parameters from block runs at the corner | at least 0.1875, at most 0.3125 | 0.2282 | V | tt | 0.2282 | 0.23733 | met on the schematic |
-| the model's fine undershoot bit 2 trip, with parameters from block runs at the corner | at least 0.4, at most 0.6 | 0.46229 | V | tt | 0.46229 | 0.48071 | met on the schematic |
-| the model's fine undershoot bit 3 trip, with parameters from block runs at the corner | at least 0.6, at most 0.9 | 0.71143 | V | tt | 0.71143 | 0.71166 | met on the schematic |
-| the model's fine undershoot bit 4 trip, with parameters from block runs at the corner | at least 0.8, at most 1.2 | 0.93643 | V | fast | 0.93643 | 0.93651 | met on the schematic |
+| largest difference between the model's and the transistors' fine-range trip points | at most 10 | 6.1082 | % | slow | 4.3282 | 6.1082 | met on the schematic |
+| the model's fine overshoot bit 1 trip, with parameters from block runs at the corner | at least 0.1875, at most 0.3125 | 0.26198 | V | slow | 0.24423 | 0.26198 | met on the schematic |
+| the model's fine overshoot bit 2 trip, with parameters from block runs at the corner | at least 0.4, at most 0.6 | 0.52625 | V | slow | 0.51087 | 0.52625 | met on the schematic |
+| the model's fine overshoot bit 3 trip, with parameters from block runs at the corner | at least 0.6, at most 0.9 | 0.77378 | V | slow | 0.76255 | 0.77378 | met on the schematic |
+| the model's fine overshoot bit 4 trip, with parameters from block runs at the corner | at least 0.8, at most 1.2 | 1.0267 | V | fast | 1.0063 | 1.0267 | met on the schematic |
+| the model's fine undershoot bit 1 trip, with parameters from block runs at the corner | at least 0.1875, at most 0.3125 | 0.2267 | V | fast | 0.2267 | 0.2659 | met on the schematic |
+| the model's fine undershoot bit 2 trip, with parameters from block runs at the corner | at least 0.4, at most 0.6 | 0.47883 | V | fast | 0.47883 | 0.51843 | met on the schematic |
+| the model's fine undershoot bit 3 trip, with parameters from block runs at the corner | at least 0.6, at most 0.9 | 0.77404 | V | slow | 0.74004 | 0.77404 | met on the schematic |
+| the model's fine undershoot bit 4 trip, with parameters from block runs at the corner | at least 0.8, at most 1.2 | 1.0167 | V | slow | 0.99136 | 1.0167 | met on the schematic |
 
 The drawn attenuator (signoff/att.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest voltage between two terminals of any transistor on ATT or B of the drawn attenuator, 2.5 V excursions of either polarity in both ranges | at most 3.6 | 3.4954 | V | fast | 2.9721 | 3.4954 | met |
+| largest voltage between two terminals of any transistor on ATT or B of the drawn attenuator, 2.5 V excursions of either polarity in both ranges | at most 3.6 | 3.4953 | V | fast | 2.9721 | 3.4953 | met |
 
 The drawn overshoot bit (signoff/obit.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| loss of the 20 MHz first peak through the mirror filter of the drawn overshoot bit | at most 3 | 1.2724 | % | fast | 1.015 | 1.2724 | met |
+| loss of the 20 MHz first peak through the mirror filter of the drawn overshoot bit | at most 3 | 1.2753 | % | fast | 1.0149 | 1.2753 | met |
 
 ## Pins
 
@@ -135,6 +138,9 @@ and every Python step runs from it.
 | `make model` | compiles the Verilog-A model, model/ledgewatch.va, with OpenVAF into build/model/ |
 | `make record-transfer` | the model's code against excursion at 1 percent steps in both ranges and polarities |
 | `make record-frequency` | the model's trips against the ringing frequency from 5 to 100 MHz |
+| `make record-methods` | two slow samples of the fine undershoot trips found by the search, by the full rising train and by the 4 percent train without clears |
+| `make record-spread` | sixteen mismatch samples of the fine undershoot trips at fast, with each bit's mean and sigma |
+| `make cpu RUN=build/signoff` | the table of every bench's run time from a run's folders, as in doc/cpu.rst |
 | `make plots RUN=build/signoff` | the datasheet's plots and its table of characteristics from a run's outputs |
 
 ## Files
@@ -143,7 +149,7 @@ and every Python step runs from it.
 |---|---|
 | netlist | one subcircuit a file (att, bias, ctrl, obit, ubit) and the top, ledgewatch.sp |
 | model | the Verilog-A model of the macro |
-| benches | the ngspice decks, their shared parts in lib, the event tables (stimuli.py), the measurements (measure.py, netlists.py), the model bench (model.py), the model records (records.py) and the crossing configuration |
+| benches | the ngspice decks, their shared parts in lib, the event tables and trip searches (stimuli.py), the measurements (measure.py, netlists.py), the model bench (model.py), the model records (records.py), the run-time table (cpu.py) and the configurations of the crossings and of the trip methods' record |
 | layout | one gdstk script a drawn block, their shared drawing helpers (drawing.py), the plot script and the rule script |
 | signoff | the configurations of the whole circuit and of the drawn blocks, their copies of the locked limits, and the pending list |
 | tests | pytest tests of the measurements and the rule script, their cases, and the planted faults |
