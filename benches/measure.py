@@ -70,6 +70,8 @@ def value_at(time, values, when):
 
 
 def window(time, start, stop):
+    if time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the run ends at {time[-1]:.4g} s, before {stop:.4g} s")
     selected = (time >= start) & (time <= stop)
     if np.count_nonzero(selected) < 3:
         raise MeasureError(f"fewer than three points between {start:.4g} and {stop:.4g} s")
@@ -443,6 +445,21 @@ def measure_idle(bench, wave):
     return {"ivdda_ma": average * 1e3}
 
 
+def measure_taps(folder):
+    """Each tap's departure from vmid in its bit's polarity, in mV, at the end of the run."""
+    wave = load_wave(Path(folder) / "taps.txt")
+    names = [f"v(xchip.th{side[0]}{bit})" for side in ("over", "under") for bit in range(4)]
+    need(wave, "time", "v(xchip.vmid)", *names)
+    if wave["time"][-1] < stimuli.bench("idle").stop * (1 - 1e-6):
+        raise MeasureError(f"the run ended at {wave['time'][-1] * 1e9:.0f} ns, before its stop")
+    middle = wave["v(xchip.vmid)"][-1]
+    result = {}
+    for side, polarity in (("over", 1), ("under", -1)):
+        for bit in range(4):
+            result[f"{side}{bit + 1}_mv"] = polarity * (wave[f"v(xchip.th{side[0]}{bit})"][-1] - middle) * 1e3
+    return result
+
+
 def crossover_margin(frequency, closed):
     """Phase margin of a unity-feedback loop from its closed-loop response H, with L = H/(1 - H)."""
     loop = closed / (1 - closed)
@@ -637,6 +654,8 @@ def run(name, folder):
         return measure_att_stress(folder)
     if name == "offset_ubit":
         return measure_offset(folder)
+    if name == "taps":
+        return measure_taps(folder)
     if name == "obit_filter":
         return measure_obit_filter(stimuli.bench("filter"), load_wave(folder / "wave.txt"))
     if name in stimuli.SEARCHES:

@@ -192,12 +192,14 @@ def transistor_window(values, model, limit):
 
 def transistor_search(polarity, trips, limit):
     """Cleared-event search of the transistors' fine trips, each bit over a window of the specification's grid
-    about the model's trip."""
+    about the model's trip, which is each bit's first guess."""
     windows = stimuli.trip_windows(polarity, False)
     if len(trips) != len(windows):
         raise BenchError(f"{len(trips)} model trips against {len(windows)} bits")
     grids = [transistor_window(stimuli.grid(low, high), trip, limit) for (low, high), trip in zip(windows, trips)]
-    return stimuli.Search(f"transistor_{SIDE[polarity]}", polarity, False, grids)
+    # the model's trips are the first guesses at whatever corner the run is
+    guesses = {corner: tuple(trips) for corner in stimuli.CORNER_SUPPLIES}
+    return stimuli.Search(f"transistor_{SIDE[polarity]}", polarity, False, grids, guesses)
 
 
 def model_trips(events, search):
@@ -650,11 +652,6 @@ def main():
         model[polarity] = model_trips(events, search)
         for bit, (trip, _) in enumerate(model[polarity], start=1):
             figures[f"model_{side}{bit}_v"] = trip
-
-    # the short form prints the model's trips alone, for rows that a circuit fault must move
-    if "--trips-only" in sys.argv[1:]:
-        show(figures, cpu)
-        return 0
 
     # transistor searches about the model's trips
     errors, misses, limit = [], [], agreement_limit()

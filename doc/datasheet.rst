@@ -136,9 +136,14 @@ A bit's trip point is the smallest excursion on its grid that sets it, with the 
 each event. The grid steps 3 percent from one step below the bit's lower limit to one step above its upper
 limit, so a trip point reads high by up to one step. Each trip bench searches the four grids in one run:
 an event sits in a 250 ns slot with a clear before the next, the run stops at each event's read to choose
-the next excursion, and each bit's search starts at its nominal trip, scaled as the bit before it came
-out. A bit set by the lowest event of its grid reports that excursion, and a bit that no event sets
-reports 9.99 V. The trip points are untrimmed and include mismatch.
+the next excursion, and each bit's search starts at the bit's trip at the run's corner without mismatch,
+scaled as the bit before it came out. A bit set by the lowest event of its grid reports that excursion,
+and a bit that no event sets reports 9.99 V. The trip points are untrimmed and include mismatch.
+
+A bit's trip also depends on the events of the last few microseconds by up to about 1 percent, mostly
+through the offset servo's trim node, which each event pulls and which recovers over several
+microseconds. A search and a rising train of every grid event can therefore set a bit one grid step
+apart where a grid event lies within that 1 percent of the bit's threshold.
 
 The spread of the fine undershoot trips at the fast corner was recorded with sixteen mismatch samples
 (`make record-spread` on the netlists and trip bench of commit afabea8, with the schematic of bias, ctrl

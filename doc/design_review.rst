@@ -222,10 +222,12 @@ bench at each corner, on commit 436b162 less its last edits of documents).
      - open in signoff/pending
    * - The model's trips must follow a slip in the ladders.
      - minor
-     - The model bench's short form, model_trips, prints the model's own fine trips against the fine
-       windows, and a planted fault draws a lower ladder segment at a tenth of its length.
-     - rows model_fine_over_1 to model_fine_under_4, fault bias_ladder_segment (under bit 2 at 0.257 V at
-       tt in `signoff sim` on a patched copy)
+     - The taps bench prints each tap's departure from VMID, which sets the model's threshold for its bit,
+       against windows scaled from the fine trip rows, and a planted fault draws a lower ladder segment at
+       a tenth of its length.
+     - rows tap_over_1 to tap_under_4, fault bias_ladder_segment (tap_under_2 at 59.6 mV at tt in
+       `signoff sim` on a patched copy); the model bench's rows model_fine_over_1 to model_fine_under_4
+       judge the model's own trips
 
 
 The corner-closed circuit, with att and one obit drawn and extracted, was then read as netlists and as the
@@ -271,11 +273,13 @@ netlists, the extracted obit and the model bench.
        3 percent with the latches cleared between events, so every trip read up to 4 percent high.
      - serious
      - Each trip bench searches each bit's grid (3 percent steps from one step below the row's minimum to
-       one step above its maximum) with a clear before every event, starting at the nominal trip and
-       scaling each later bit's start by the bit before it. The bubble bench clears before each step.
+       one step above its maximum) with a clear before every event, starting at the bit's trip at the
+       run's corner without mismatch and scaling each later bit's start by the bit before it. The bubble
+       bench clears before each step.
      - trip rows; tests of the search on an ideal converter in ngspice; the record of two slow samples
        run three ways in doc/design_failures.rst, where the search and the full train differ by one step
-       on three of eight bits (open in signoff/pending)
+       on three of eight bits, through the offset servo's memory of earlier events (open in
+       signoff/pending)
    * - CI took about 520 CPU-minutes, more than a 2-core machine can run in 120 minutes.
      - serious
      - The search cuts a trip bench from about 45 events to 8 to 22, quiet slots after a range change no

@@ -309,3 +309,40 @@ def test_committed_stimuli_are_current():
     for name in stimuli.BENCHES:
         committed = (ROOT / "benches" / "lib" / f"stim_{name}.sp").read_text()
         assert committed == stimuli.deck_include(name), f"run make stimuli for {name}"
+
+
+def write_taps(folder, over, under, middle=1.5, stop=None):
+    """A taps file whose last row puts each tap at middle plus its polarity times its departure in mV."""
+    stop = stimuli.bench("idle").stop if stop is None else stop
+    names = ["time", "v(xchip.vmid)"] + [f"v(xchip.tho{b})" for b in range(4)] + [f"v(xchip.thu{b})" for b in range(4)]
+    last = [stop, middle] + [middle + v / 1e3 for v in over] + [middle - v / 1e3 for v in under]
+    first = [0.0, 0.0] + [0.0] * 8
+    rows = "\n".join(" ".join(f"{x:.9e}" for x in row) for row in (first, last))
+    (folder / "taps.txt").write_text(" ".join(names) + "\n" + rows + "\n")
+
+
+def test_taps_read_each_departure_in_its_polarity(tmp_path):
+    over, under = [55.0, 140.0, 225.0, 310.0], [51.0, 127.0, 209.0, 291.0]
+    write_taps(tmp_path, over, under)
+    figures = measure.measure_taps(tmp_path)
+    for bit in range(4):
+        assert figures[f"over{bit + 1}_mv"] == pytest.approx(over[bit], abs=1e-3)
+        assert figures[f"under{bit + 1}_mv"] == pytest.approx(under[bit], abs=1e-3)
+
+
+def test_a_tap_on_the_wrong_side_of_vmid_reads_negative(tmp_path):
+    write_taps(tmp_path, [55.0, 140.0, 225.0, 310.0], [-51.0, 127.0, 209.0, 291.0])
+    figures = measure.measure_taps(tmp_path)
+    assert figures["under1_mv"] == pytest.approx(-51.0, abs=1e-3)
+    assert figures["over1_mv"] == pytest.approx(55.0, abs=1e-3)
+
+
+def test_taps_of_a_short_or_missing_run_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.measure_taps(tmp_path)
+    write_taps(tmp_path, [55.0] * 4, [51.0] * 4, stop=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_taps(tmp_path)
+    (tmp_path / "taps.txt").write_text("time v(xchip.vmid)\n0 1.5\n1e-6 1.5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.measure_taps(tmp_path)

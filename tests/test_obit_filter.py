@@ -107,9 +107,12 @@ def test_a_garbled_or_missing_wave_fails(tmp_path, monkeypatch):
 
 
 def test_a_wave_that_stops_early_fails(tmp_path):
-    write_wave(tmp_path, stimuli.bench("filter"), (0.97, 0.97))
+    bench = stimuli.bench("filter")
+    write_wave(tmp_path, bench, (0.97, 0.97))
     lines = (tmp_path / "wave.txt").read_text().splitlines()
-    (tmp_path / "wave.txt").write_text("\n".join(lines[:5000]) + "\n")
+    # the run ends 5 ns into the first event, before its first peak
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < bench.start(0) + 5e-9]
+    (tmp_path / "wave.txt").write_text("\n".join(kept) + "\n")
     with pytest.raises(measure.MeasureError):
         loss(tmp_path)
 

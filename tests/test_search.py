@@ -17,7 +17,7 @@ VRAIL = 3.3
 
 
 def walk(values, guess, sets):
-    """The deck's search over one grid: the events it runs, as (index, set), and the index it finds."""
+    """The deck's bisecting search over one grid: the events it runs, as (index, set), and the index it finds."""
     low, high, middle, stride, setting, clearing, events = 0, len(values), guess, 1, False, False, []
     while low < high:
         latched = sets(values[middle])
@@ -38,14 +38,16 @@ def guess(values, want):
     return next((i for i, v in enumerate(values) if v >= want * 0.999999), len(values) - 1)
 
 
-def search_events(search, trips):
-    """The deck's events over the four bits, each later bit's first guess scaled as the bit before came out."""
+def search_events(search, trips, corner="tt"):
+    """The deck's events over the four bits at a corner, each later bit's guess scaled as the bit before
+    came out against its own guess."""
     records, ratio = [], 1.0
-    for bit, (values, nominal) in enumerate(zip(search.grids, search.nominals)):
-        events, found = walk(values, guess(values, nominal * ratio), lambda v, trip=trips[bit]: v >= trip)
+    for bit, values in enumerate(search.grids):
+        start = stimuli.first_index(search, bit, corner, ratio)
+        events, found = walk(values, start, lambda v, trip=trips[bit]: v >= trip)
         records += [(bit + 1, index, values[index]) for index, _ in events]
         if found < len(values):
-            ratio = values[found] / nominal
+            ratio = values[found] / search.guesses[corner][bit]
     return records
 
 
@@ -107,23 +109,35 @@ def test_walk_finds_every_index_within_its_bound(guess):
         assert len({i for i, _ in events}) == len(events)
 
 
-def test_first_events_are_the_nominal_trips():
-    bench = stimuli.search_bench("trip_coarse_over", 1, True)
-    firsts = [values[guess(values, nominal)] for values, nominal in zip(bench.grids, bench.nominals)]
-    for first, nominal in zip(firsts, stimuli.COARSE_TRIPS):
-        assert nominal <= first < nominal * 1.03
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_first_events_are_each_corners_guesses(corner):
+    bench = search("trip_coarse_under")
+    for bit, values in enumerate(bench.grids):
+        want = stimuli.FIRST_GUESSES["trip_coarse_under"][corner][bit]
+        first = values[stimuli.first_index(bench, bit, corner)]
+        assert want / 1.03 ** 0.5 <= first * (1 + 1e-9) and first < want * 1.03 ** 0.5
+
+
+def test_each_corner_takes_its_own_guesses():
+    bench = search("trip_fine_under")
+    text = "\n".join(stimuli.corner_guess(bench, 0))
+    guesses = stimuli.FIRST_GUESSES["trip_fine_under"]
+    slow, typical, fast = (f"let base = {guesses[c][0]:.6g}" for c in ("slow", "tt", "fast"))
+    assert len({slow, typical, fast}) == 3
+    assert text.index(slow) < text.index(fast) < text.index(typical)
+    assert "if supply < 3.15" in text and "if supply > 3.45" in text
 
 
 def test_later_guesses_follow_the_bit_before():
-    bench = stimuli.search_bench("trip_fine_under", -1, False)
-    # every trip 12 percent high: after bit 1 each first event lands within a step of its trip
-    trips = [n * 1.12 for n in bench.nominals]
-    records = search_events(bench, trips)
+    bench = search("trip_fine_under")
+    # every trip 12 percent above the slow guesses: after bit 1 each first event lands within a step of its trip
+    trips = [g * 1.12 for g in stimuli.FIRST_GUESSES["trip_fine_under"]["slow"]]
+    records = search_events(bench, trips, "slow")
     firsts = {}
     for bit, index, value in records:
         firsts.setdefault(bit, value)
     for bit in (2, 3, 4):
-        assert abs(math.log(firsts[bit] / trips[bit - 1])) < math.log(1.03) * 1.5
+        assert abs(math.log(firsts[bit] / trips[bit - 1])) < math.log(1.03) * 1.01
     assert len([r for r in records if r[0] > 1]) <= 3 * 3
 
 
@@ -268,3 +282,6 @@ def test_search_deck_finds_the_trips_of_an_ideal_converter(tmp_path, name, place
             assert got == pytest.approx(values[place], rel=0.01)
     records = (tmp_path / "search.txt").read_text().splitlines()
     assert len(records) <= bench.most_events
+    walked = [f"event {n} bit {bit} index {index} target {value:.6g}"
+              for n, (bit, index, value) in enumerate(search_events(bench, trips))]
+    assert records == walked
