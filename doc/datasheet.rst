@@ -146,7 +146,7 @@ microseconds. A search and a rising train of every grid event can therefore set 
 apart where a grid event lies within that 1 percent of the bit's threshold.
 
 The spread of the fine undershoot trips at the fast corner was recorded with sixteen mismatch samples
-(`make record-spread` on the netlists and trip bench of commit afabea8, with the schematic of bias, ctrl
+(`make record-spread` on the netlists and trip bench of commit 80ff481, with the schematic of bias, ctrl
 and the undershoot bit and the extracted att and obit). Bit 1 lies 4.2 sigma above its 0.1875 V limit.
 
 .. list-table::
@@ -160,14 +160,14 @@ and the undershoot bit and the extracted att and obit). Bit 1 lies 4.2 sigma abo
      - UNDER[3]
    * - mean
      - 0.2312 V
-     - 0.4804 V
+     - 0.4802 V
      - 0.7353 V
-     - 0.9856 V
+     - 0.9836 V
    * - sigma
      - 10.4 mV
-     - 15.8 mV
-     - 20.7 mV
-     - 16.8 mV
+     - 15.9 mV
+     - 20.8 mV
+     - 15.0 mV
 
 The sigmas include the grid's quantization, since each sample's trip lies on a 3 percent step.
 

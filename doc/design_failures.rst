@@ -435,21 +435,23 @@ Search against the full train
    ============  ==================================  ==================================  ==================================
    Sample        Search, bits 1 to 4 (V)             Full rising train (V)               4 percent train without clears (V)
    ============  ==================================  ==================================  ==================================
-   slow 1        0.3099, 0.5873, 0.8550, 1.1069      0.3098, 0.5703, 0.8555, 1.1059      0.3122, 0.5847, 0.8654, 1.0953
-   slow 2        0.2673, 0.5376, 0.8061, 1.0421      0.2671, 0.5368, 0.7826, 1.0117      0.2775, 0.5407, 0.8003, 1.0528
+   slow 1        0.3099, 0.5874, 0.8553, 1.1074      0.3098, 0.5703, 0.8555, 1.1059      0.3122, 0.5847, 0.8654, 1.0953
+   slow 2        0.2671, 0.5374, 0.8052, 1.0438      0.2671, 0.5368, 0.7826, 1.0117      0.2775, 0.5407, 0.8003, 1.0528
    ============  ==================================  ==================================  ==================================
 
-   The search took 22 and 14 events (349 and 250 s with eleven runs on eight cores), the full train 65
-   and 62 events (819 and 792 s) and the 4 percent train 43 and 42 events (315 and 316 s). The search and
-   the full train agree on five of the eight bits and differ by one 3 percent step on the other three,
-   each time with the search one step higher. The event at the disputed step sits within 0.2 percent of
-   the bit's threshold, and its outcome depends on the events before it. For sample 2 at 0.7826 V, bit 3
-   set in the full train after 47 events and as the first event after the operating point, but stayed
-   unset after four rising events from 0.7165 V, after one event of 1.04 V and after the search's own
-   events. Some state with a memory longer than one 250 ns slot (the bits' offset servos, near 1 us, or
-   VMID) moves a trip by up to about 1 percent, and a 3 percent grid turns that into a full step whenever
-   a threshold lies near a grid event. The search stays the trip benches' method, since the full train
-   costs three to four times as much, and the disagreement is listed in signoff/pending.
+   The search took 12 and 14 events (191 and 218 s with six runs on eight cores), the full train 65 and 62
+   events (735 and 721 s) and the 4 percent train 43 and 42 events (269 and 277 s). The search and the full
+   train agree on five of the eight bits and differ by one 3 percent step on the other three, each time with
+   the search one step higher. The event at each disputed step lies within about 1 percent of the bit's
+   threshold, where the outcome depends on the events of the last few microseconds (Event memory of the
+   bits). For sample 2 at 0.7826 V, bit 3 set in the full train after 47 events and as the first event
+   after the operating point, but stayed unset after four rising events from 0.7165 V, after one event of
+   1.04 V and after the search's own events. Three forms of the search were run on both samples with
+   `signoff sim` of trip_fine_under at slow: the bisection from each bit's nominal trip (18 and 11 events),
+   the ascending search of Ascending search (23 and 14) and the bisection from each corner's guesses above
+   (12 and 14). All three read the same grid events. A search reads the full train's trips only once the
+   offset servo stops carrying an event into the next (Servo input lag), so the disagreement stays listed
+   in signoff/pending.
 
 Event memory of the bits
    Runs by hand on a copy of the run folder of `signoff sim` of trip_fine_under at slow, sample 1

@@ -159,7 +159,7 @@ otherwise:
      - every margin 79 deg or more at both
 
 The shortest bench of each block was run once, outside CI, at the crossings of the specification's ranges
-beyond the three signed-off corners (`make crossings`, benches/crossings.toml, on commit 8e14a85, with the extracted att and obit and the
+beyond the three signed-off corners (`make crossings`, benches/crossings.toml, on commit 80ff481, with the extracted att and obit and the
 schematic of every other block): fast_low (ff, 3.0 V, 125 C), slow_high (ss, 3.6 V, 125 C), slow_fast_passives (ss, 3.0 V, -40 C,
 resistors and capacitors bcs) and fast_slow_passives (ff, 3.6 V, 125 C, resistors and capacitors wcs). The
 slow corner itself (ss, 3.0 V, -40 C) is one of CI's corners. That run gave SIGNOFF PASS on its own rows.
@@ -174,27 +174,30 @@ slow corner itself (ss, 3.0 V, -40 C) is one of CI's corners. That run gave SIGN
      - slow_fast_passives
      - fast_slow_passives
    * - stability, smallest margin
-     - 78.8 deg
-     - 81.2 deg
-     - 78.4 deg
-     - 81.5 deg
+     - 76.3 deg
+     - 77.1 deg
+     - 75.3 deg
+     - 77.1 deg
    * - filter, loss_pct (limit 3)
-     - 1.54
-     - 1.95
-     - 1.20
-     - 1.83
+     - 1.55
+     - 1.31
+     - 0.57
+     - 1.33
    * - overstress, vmax_v (limit 3.6)
      - 2.977
-     - 3.553
+     - 3.552
      - 2.989
-     - 3.530
+     - 3.529
    * - powerup, bits set and release
      - 0 bits, 8 of 8 at start-up, RST falls at 18.07 us
      - 0 bits, 8 of 8, 22.20 us
-     - 0 bits, 8 of 8, 18.39 us
+     - 0 bits, 8 of 8, 18.38 us
      - 0 bits, 8 of 8, 22.43 us
 
-Every crossing figure is met. An earlier run of commit 5fdb5b0 simulated the overshoot bit's schematic
+Every crossing figure is met. The smallest margin, the undershoot filter's at each crossing, lies 2.5 to
+4.4 degrees below the smallest margin of the run of commit 8e14a85, which was made before ubit took its
+wire loads from obit's extraction, and the filter loss is lower at three crossings. An earlier run of
+commit 5fdb5b0 simulated the overshoot bit's schematic
 without its wiring and lost 3.1 to 4.0 percent of the peak in the overshoot filter at the four crossings,
 so the filter loss of the whole circuit is judged on the drawn bit.
 
@@ -286,3 +289,25 @@ netlists, the extracted obit and the model bench.
        longer clear, and the model bench's transistor runs use the same search.
      - the CPU table in doc/cpu.rst: 305 CPU-minutes and 45 minutes on 8 cores in the CI run of commit
        afabea8, so the budget is still missed and stays open in signoff/pending
+
+The disagreement between the search and the full train was then worked through by hand on a copy of a
+slow run folder, with fixed tables of events and the bits' internal nodes saved (doc/design_failures.rst,
+Event memory of the bits).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A bit's trip depends on the events of the last few microseconds by up to about 1 percent, so a
+       search and a rising train of every grid event read one grid step apart on three of eight bits in
+       two slow samples.
+     - minor
+     - none yet. The offset servo's trim node falls with each event and recovers over several
+       microseconds. A resistor and capacitor that delay the servo's reference input as the filter delays
+       F cut that fall to about a fifth, but moved the undershoot trips by about 1.5 percent, so the
+       ladders and the drawn obit would have to follow.
+     - Event memory of the bits and Servo input lag in doc/design_failures.rst; open in signoff/pending
