@@ -127,7 +127,7 @@ the attenuator's ratio changes, so the coarse trips are twice the fine trips.
      - 2.0 V
      - 309.5 and 293.1 mV
 
-The DC thresholds are those that the model bench printed at tt in the CI run of commit afabea8, from block
+The DC thresholds are those that the model bench printed at tt in the CI run of commit 2f66b51, from block
 runs on the schematic of bias and the undershoot bit and the extracted overshoot bit. They
 lie well below the first peak that a nominal trip puts on ATT, because the comparator must integrate its
 overdrive over the lobe before the latch sets, and the ladder taps are placed for that.
@@ -175,14 +175,14 @@ The sigmas include the grid's quantization, since each sample's trip lies on a 3
    :width: 100%
 
    Bits set against excursion in both ranges, from the events of the four trip searches of the CI run of
-   commit afabea8, four mismatch samples at each corner, on the whole circuit. The searches run only the
+   commit 2f66b51, four mismatch samples at each corner, on the whole circuit. The searches run only the
    events near each trip, so each step is drawn at its search's bracket. The grey boxes are the limits of
    each bit's trip, and a cross marks a code that is not a thermometer code.
 
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run of commit afabea8. In the whole circuit the attenuator
+Every figure in this section comes from the CI run of commit 2f66b51. In the whole circuit the attenuator
 and the overshoot bits are simulated from their extracted layouts, and bias, ctrl and the undershoot bits
 from their schematics with junction areas and wire loads, the undershoot bit's taken node by node from
 the overshoot bit's extraction. The sign-off table calls these
@@ -199,13 +199,13 @@ from BLK in the function bench's waveforms.
 
    Response of the mirror filter of bit 1 of each polarity from ATT to its filtered node at each corner,
    and the overshoot filter's first peak against ATT's, from the filter bench of the CI run of commit
-   afabea8 on the whole circuit. The grey line marks 20 MHz.
+   2f66b51 on the whole circuit. The grey line marks 20 MHz.
 
 .. figure:: latched_event.png
    :width: 80%
 
    A fine-range overshoot event of 1.3 times bit 4's nominal trip at tt, from the latency bench of the CI
-   run of commit afabea8 on the whole circuit. The blue line marks the first peak at RAIL and the red line
+   run of commit 2f66b51 on the whole circuit. The blue line marks the first peak at RAIL and the red line
    OVER[3]'s rise. RST clears the code at the end of the slot.
 
 .. figure:: trip_frequency.png
@@ -244,7 +244,7 @@ and its load are common-centroid, the mirror diode and its copies are interdigit
 is common-centroid. The project's rule script measures the latch-up tie distance (LU.b) and the
 wide-metal spacing rules on both layouts.
 
-The sizes are the bounding boxes of the layouts that the CI run of commit afabea8 drew.
+The sizes are the bounding boxes of the layouts that the CI run of commit 2f66b51 drew.
 
 .. list-table::
    :header-rows: 1
@@ -290,7 +290,7 @@ and the transistors' by the trip benches' search across a window around them, an
 both ends of the transistors' bracket.
 
 The records below come from the model alone, with the parameters that the model bench extracts at tt, run
-by `make record-transfer` and `make record-frequency` on commit afabea8. The transfer record stepped 1 percent in both ranges and
+by `make record-transfer` and `make record-frequency` on commit 2f66b51. The transfer record stepped 1 percent in both ranges and
 polarities with a clear between events, 904 events, and found no code that is not a thermometer code and
 no bit that drops out above its trip.
 
@@ -350,10 +350,11 @@ These items stand in signoff/pending.
    * - Item
      - Reason
    * - CPU time
-     - The CI run of commit afabea8 took 305 CPU-minutes against a budget of 230, so CI would not fit
-       120 minutes on a 2-core machine. doc/cpu.rst gives each bench's share.
+     - The CI run of commit 2f66b51 took 282 CPU-minutes against a budget of 230, so CI would not fit
+       120 minutes on a 2-core machine. doc/cpu.rst gives each bench's share, and the levers that would
+       cut an event's cost changed a code and are refused.
    * - trip method
      - In two slow samples of the fine undershoot trips the trip benches' search and the full rising
        3 percent train with a clear before each event differ by one step on three of eight bits, the
-       search reading higher, because an event's trip depends on the events before it by up to about
-       1 percent.
+       search reading higher, because the offset servo carries each event into the next few
+       microseconds and moves a trip by up to about 1 percent.

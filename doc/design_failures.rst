@@ -423,8 +423,8 @@ Ladder centring on the search
    fine and 0.4893, 0.9839, 1.4759 and 1.9678 V in coarse, within both margins, and the upper ladder is
    unchanged.
    The model bench's own transistor search at tt, which runs other events before bit 1's, set fine
-   undershoot bit 1 at 0.2447 V in the CI run of commit afabea8, one step lower, as the dependence on
-   earlier events in Search against the full train allows.
+   undershoot bit 1 at 0.2447 V in the CI run of commit 2f66b51, one step lower, as the dependence on
+   earlier events in Event memory of the bits allows.
 
 Search against the full train
    Two samples of the fine undershoot trips at the slow corner were run three ways (`make record-methods`,
@@ -515,6 +515,9 @@ First guesses per corner
    first events were far from the trips. The trip benches now take each bit's first guess at the run's
    corner from `signoff sim` of the four trip benches at the three corners with --samples 0, and still
    scale the later bits. The two slow samples took 12 and 14 events against 18 and 11, with the same trips.
+   In the CI run of commit 2f66b51 the fine overshoot bit 3 of slow sample 1 read 0.8306 V, a step above
+   the greatest of that row in the CI run of the circuit of commit 880c865 (0.8064 V), so its stretch row
+   now misses. The search's events before it changed, and Event memory of the bits allows such a step.
 
 The ladder fault's bench
    The fault that draws a lower ladder segment at a tenth of its length failed a row of model_trips, a
@@ -559,15 +562,19 @@ Power-on hold of the model
    release at 20.23 us in that ramp at tt.
 
 CI run time
-   The whole CI held about 520 CPU-minutes with the 4 percent trains, against a budget of 230. Three
-   levers were tried, each on one run made both ways where it could change a code. The search replaced the
-   trains and cut a trip bench from about 45 events to 14 on average over the corners, but each event
-   now costs about 700 timepoints against about 430, since every event lies near a trip and each clear
+   The whole CI held about 520 CPU-minutes with the 4 percent trains, against a budget of 230. The search
+   replaced the trains and cut a trip bench from about 45 events to 14 on average over the corners, but each
+   event costs about 700 timepoints against about 430, since every event lies near a trip and each clear
    costs about 180. Each later bit's first event then took the bit before it into account, and the quiet
-   slots after a range change dropped their clears, which change no event's code. A looser charge
-   tolerance was refused, because it moved trips by a step (see Charge tolerance of the search). The CI
-   run of commit afabea8 took 305 CPU-minutes and 45 minutes on 8 cores, of which the four trip benches
-   took 162 and the bubble bench 38 (doc/cpu.rst), so the budget is still missed.
+   slots after a range change dropped their clears, which change no event's code. A CI run of the circuit
+   and benches of commit 880c865 then took 305 CPU-minutes. Each bit's first guess at the run's corner (First guesses per
+   corner), which brought a trip bench to 12 events on average, the ladder fault's move to the taps bench (The ladder fault's bench) and the filter bench's
+   shorter lead (Lead of the filter bench) brought the CI run of commit 2f66b51 to 282 CPU-minutes and 43
+   minutes on 8 cores, of which the four trip benches took 145 and the bubble bench 42 (doc/cpu.rst). The
+   levers that would cut each event's cost, a looser charge tolerance (Charge tolerance of the search) and
+   trapezoidal integration (Trapezoidal integration), changed a code and are refused, the iteration and step
+   limits saved nothing (Iteration and step limits), and a shorter clear path saves about 5 percent of an
+   event (Cost of a clear), so the budget is still missed.
 
 Stale search record
    A search deck appends one line per event to search.txt in its working folder, so a second run in the

@@ -266,8 +266,8 @@ netlists, the extracted obit and the model bench.
        the trip benches' search around the model's trips, and each bit is judged against both ends of the
        transistors' bracket. Each bit's comparator is two integrators in series fitted from overdrives of
        20 to 80 mV, and its tap follows ATT by a coupling fitted from the gain run.
-     - row model_agreement, 4.33, 6.11 and 4.53 percent at tt, slow and fast in the CI run of commit
-       afabea8
+     - row model_agreement, 4.33, 6.11 and 4.54 percent at tt, slow and fast in the CI run of commit
+       2f66b51
    * - The model held BLK for a fixed 0.4 us and released its power-on hold at a fixed 2.7 V.
      - minor
      - The block time, the hold's level and its delay come from a short ctrl run at the corner.
@@ -285,10 +285,11 @@ netlists, the extracted obit and the model bench.
        signoff/pending)
    * - CI took about 520 CPU-minutes, more than a 2-core machine can run in 120 minutes.
      - serious
-     - The search cuts a trip bench from about 45 events to 8 to 22, quiet slots after a range change no
-       longer clear, and the model bench's transistor runs use the same search.
-     - the CPU table in doc/cpu.rst: 305 CPU-minutes and 45 minutes on 8 cores in the CI run of commit
-       afabea8, so the budget is still missed and stays open in signoff/pending
+     - The search cuts a trip bench from about 45 events to 8 to 16, starting each bit at its trip at the
+       run's corner, quiet slots after a range change no longer clear, the model bench's transistor runs
+       use the same search, and the ladder fault fails a bench of seconds.
+     - the CPU table in doc/cpu.rst: 282 CPU-minutes and 43 minutes on 8 cores in the CI run of commit
+       2f66b51, so the budget is still missed and stays open in signoff/pending
 
 The disagreement between the search and the full train was then worked through by hand on a copy of a
 slow run folder, with fixed tables of events and the bits' internal nodes saved (doc/design_failures.rst,

@@ -30,7 +30,7 @@ characteristics over the corners, and model/ledgewatch.va is the macro's behavio
 ## Results
 
 The tables are spec/table.md of the three configurations in one run of `.ci/run` in a clean clone of commit
-afabea8 with an empty HOME, which took 45 minutes on 8 cores and 305 CPU-minutes (doc/cpu.rst). In the
+2f66b51 with an empty HOME, which took 43 minutes on 8 cores and 282 CPU-minutes (doc/cpu.rst). In the
 whole circuit the attenuator and the overshoot bits are simulated from their extracted layouts and bias,
 ctrl and ubit from their schematics with junction areas and wire loads (ubit's taken from obit's
 extraction). The sign-off tool labels every row of the whole circuit "on the schematic", so there that
@@ -38,32 +38,34 @@ label means partly extracted. The drawn blocks' own rows are on their extracted 
 is the smallest excursion on the specification's 3 percent grid that sets its bit, with a clear before
 every event. The verdict of that run is SIGNOFF PASS for all three configurations. Two items of the
 project's own stay open in signoff/pending: CI's CPU time and the agreement of the trip search with the
-full rising train.
+full rising train. A bit's trip depends on the events of the last few microseconds by up to about 1
+percent, so the search can read a trip one grid step from the full train where a grid event lies that
+close to the threshold. Four of the six stretch rows miss at slow sample 1, whose trips are the highest.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| fine range, overshoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 | 0.27533 | V | slow sample 1 | 0.2445 | 0.27533 | met on the schematic |
+| fine range, overshoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 | 0.28351 | V | slow sample 4 | 0.2445 | 0.28351 | met on the schematic |
 | fine range, overshoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 | 0.53758 | V | slow sample 3 | 0.47765 | 0.53758 | met on the schematic |
-| fine range, overshoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 | 0.80643 | V | slow sample 3 | 0.7598 | 0.80643 | met on the schematic |
-| fine range, overshoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0735 | V | slow sample 4 | 0.98365 | 1.0735 | met on the schematic |
-| fine range, undershoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 | 0.3099 | V | slow sample 1 | 0.22385 | 0.3099 | met on the schematic |
-| fine range, undershoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 | 0.5864 | V | slow sample 1 | 0.47761 | 0.5864 | met on the schematic |
-| fine range, undershoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 | 0.855 | V | slow sample 1 | 0.73799 | 0.855 | met on the schematic |
-| fine range, undershoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.1074 | V | slow sample 1 | 0.95517 | 1.1074 | met on the schematic |
-| coarse range, overshoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 | 0.53469 | V | slow sample 1 | 0.47511 | 0.53469 | met on the schematic |
-| coarse range, overshoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 0.9551 | V | tt sample 4 | 0.9551 | 1.0134 | met on the schematic |
-| coarse range, overshoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 | 1.5658 | V | fast sample 1 | 1.4751 | 1.5658 | met on the schematic |
-| coarse range, overshoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 | 1.9105 | V | slow sample 2 | 1.9105 | 2.0268 | met on the schematic |
-| coarse range, undershoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 | 0.60168 | V | slow sample 1 | 0.46125 | 0.60168 | met on the schematic |
+| fine range, overshoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 | 0.8306 | V | slow sample 1 | 0.75885 | 0.8306 | met on the schematic |
+| fine range, overshoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0734 | V | slow sample 4 | 0.98365 | 1.0734 | met on the schematic |
+| fine range, undershoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 | 0.30993 | V | slow sample 1 | 0.22357 | 0.30993 | met on the schematic |
+| fine range, undershoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 | 0.58741 | V | slow sample 1 | 0.47692 | 0.58741 | met on the schematic |
+| fine range, undershoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 | 0.85531 | V | slow sample 1 | 0.73795 | 0.85531 | met on the schematic |
+| fine range, undershoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.1074 | V | slow sample 1 | 0.95522 | 1.1074 | met on the schematic |
+| coarse range, overshoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 | 0.53469 | V | slow sample 1 | 0.47492 | 0.53469 | met on the schematic |
+| coarse range, overshoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 0.95499 | V | fast sample 4 | 0.95499 | 1.0134 | met on the schematic |
+| coarse range, overshoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 | 1.5658 | V | slow sample 1 | 1.4759 | 1.5658 | met on the schematic |
+| coarse range, overshoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 | 1.9107 | V | slow sample 2 | 1.9107 | 2.0269 | met on the schematic |
+| coarse range, undershoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 | 0.60141 | V | slow sample 1 | 0.46126 | 0.60141 | met on the schematic |
 | coarse range, undershoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.1406 | V | slow sample 1 | 0.98229 | 1.1406 | met on the schematic |
-| coarse range, undershoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 | 1.6611 | V | slow sample 1 | 1.4752 | 1.6611 | met on the schematic |
-| coarse range, undershoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 | 1.9099 | V | fast sample 3 | 1.9099 | 2.0879 | met on the schematic |
+| coarse range, undershoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 | 1.6603 | V | slow sample 1 | 1.4758 | 1.6603 | met on the schematic |
+| coarse range, undershoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 | 1.9085 | V | fast sample 3 | 1.9085 | 2.0876 | met on the schematic |
 | fine range, overshoot bit 2 within 10 percent | at least 0.45, at most 0.55 | 0.53758 | V | slow sample 3 | 0.47765 | 0.53758 | met on the schematic (stretch) |
-| fine range, overshoot bit 3 within 10 percent | at least 0.675, at most 0.825 | 0.80643 | V | slow sample 3 | 0.7598 | 0.80643 | met on the schematic (stretch) |
-| fine range, overshoot bit 4 within 10 percent | at least 0.9, at most 1.1 | 1.0735 | V | slow sample 4 | 0.98365 | 1.0735 | met on the schematic (stretch) |
-| fine range, undershoot bit 2 within 10 percent | at least 0.45, at most 0.55 | 0.5864 | V | slow sample 1 | 0.47761 | 0.5864 | missed on the schematic (stretch) |
-| fine range, undershoot bit 3 within 10 percent | at least 0.675, at most 0.825 | 0.855 | V | slow sample 1 | 0.73799 | 0.855 | missed on the schematic (stretch) |
-| fine range, undershoot bit 4 within 10 percent | at least 0.9, at most 1.1 | 1.1074 | V | slow sample 1 | 0.95517 | 1.1074 | missed on the schematic (stretch) |
+| fine range, overshoot bit 3 within 10 percent | at least 0.675, at most 0.825 | 0.8306 | V | slow sample 1 | 0.75885 | 0.8306 | missed on the schematic (stretch) |
+| fine range, overshoot bit 4 within 10 percent | at least 0.9, at most 1.1 | 1.0734 | V | slow sample 4 | 0.98365 | 1.0734 | met on the schematic (stretch) |
+| fine range, undershoot bit 2 within 10 percent | at least 0.45, at most 0.55 | 0.58741 | V | slow sample 1 | 0.47692 | 0.58741 | missed on the schematic (stretch) |
+| fine range, undershoot bit 3 within 10 percent | at least 0.675, at most 0.825 | 0.85531 | V | slow sample 1 | 0.73795 | 0.85531 | missed on the schematic (stretch) |
+| fine range, undershoot bit 4 within 10 percent | at least 0.9, at most 1.1 | 1.1074 | V | slow sample 1 | 0.95522 | 1.1074 | missed on the schematic (stretch) |
 | latch time after the first peak, latest bit, events of 1.3 times each nominal trip in both ranges | at least -30, at most 30 | 10.708 | ns | slow | 6.7798 | 10.708 | met on the schematic |
 | bits set by 100 mV (amplitude) of 1 MHz ripple on the rail, both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | bits set by a 10 us joint ramp of VDDA and the rail with CLR released | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -86,9 +88,17 @@ full rising train.
 | the model's fine overshoot bit 3 trip, with parameters from block runs at the corner | at least 0.6, at most 0.9 | 0.77378 | V | slow | 0.76255 | 0.77378 | met on the schematic |
 | the model's fine overshoot bit 4 trip, with parameters from block runs at the corner | at least 0.8, at most 1.2 | 1.0267 | V | fast | 1.0063 | 1.0267 | met on the schematic |
 | the model's fine undershoot bit 1 trip, with parameters from block runs at the corner | at least 0.1875, at most 0.3125 | 0.2267 | V | fast | 0.2267 | 0.2659 | met on the schematic |
-| the model's fine undershoot bit 2 trip, with parameters from block runs at the corner | at least 0.4, at most 0.6 | 0.47883 | V | fast | 0.47883 | 0.51843 | met on the schematic |
+| the model's fine undershoot bit 2 trip, with parameters from block runs at the corner | at least 0.4, at most 0.6 | 0.47883 | V | fast | 0.47883 | 0.51845 | met on the schematic |
 | the model's fine undershoot bit 3 trip, with parameters from block runs at the corner | at least 0.6, at most 0.9 | 0.77404 | V | slow | 0.74004 | 0.77404 | met on the schematic |
 | the model's fine undershoot bit 4 trip, with parameters from block runs at the corner | at least 0.8, at most 1.2 | 1.0167 | V | slow | 0.99136 | 1.0167 | met on the schematic |
+| departure of the overshoot bit 1 tap from vmid, which sets the model's threshold for that bit | at least 41.8, at most 69.6 | 55.618 | mV | slow | 55.618 | 55.764 | met on the schematic |
+| departure of the overshoot bit 2 tap from vmid, which sets the model's threshold for that bit | at least 112.4, at most 168.5 | 140.23 | mV | slow | 140.23 | 140.59 | met on the schematic |
+| departure of the overshoot bit 3 tap from vmid, which sets the model's threshold for that bit | at least 180.1, at most 270.2 | 224.84 | mV | slow | 224.84 | 225.42 | met on the schematic |
+| departure of the overshoot bit 4 tap from vmid, which sets the model's threshold for that bit | at least 247.9, at most 371.9 | 309.45 | mV | slow | 309.45 | 310.25 | met on the schematic |
+| departure of the undershoot bit 1 tap from vmid, which sets the model's threshold for that bit | at least 38.4, at most 64 | 51.292 | mV | fast | 51.112 | 51.292 | met on the schematic |
+| departure of the undershoot bit 2 tap from vmid, which sets the model's threshold for that bit | at least 101.5, at most 152.3 | 127.15 | mV | fast | 126.71 | 127.15 | met on the schematic |
+| departure of the undershoot bit 3 tap from vmid, which sets the model's threshold for that bit | at least 167.3, at most 250.9 | 209.47 | mV | fast | 208.75 | 209.47 | met on the schematic |
+| departure of the undershoot bit 4 tap from vmid, which sets the model's threshold for that bit | at least 233, at most 349.5 | 291.79 | mV | fast | 290.79 | 291.79 | met on the schematic |
 
 The drawn attenuator (signoff/att.toml):
 
