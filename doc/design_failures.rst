@@ -454,31 +454,31 @@ Search against the full train
    in signoff/pending.
 
 Event memory of the bits
-   Runs by hand on a copy of the run folder of `signoff sim` of trip_fine_under at slow, sample 1
-   (schematic of bias, ctrl and ubit, extracted att and obit), with a fixed table of undershoot events in
-   250 ns slots and a clear before each, read undershoot bit 2's comparator input, TH less F. The same
-   0.5703 V event reached a peak of 109.4 mV as the first event after the operating point, 106.3 mV after
-   one event of 0.5537 V, 106.7 mV after one of 0.605 V, 106.3 mV after one of 1.04 V, 108.7 mV after 2 us
-   without events and 107.6 mV after four rising events from 0.5219 V, where about 107 mV sets the bit.
-   Two states carry an event into the next. ATT's high-pass tail leaves ATT less VMID at -0.3 to -0.7 mV
-   at the start of the slot after a 0.55 to 0.6 V event and at +1.0 mV after a 1.04 V event, against
-   -2.0 mV after a quiet slot, and it is gone one slot later. The offset servo's trim node falls by 0.5 to
-   1.2 mV for each event of 0.55 to 0.6 V and recovers over several microseconds, which moved F against
-   ATT between 4.8 and 2.3 mV in the run. With every bit's servo integrator made 100 times larger, so that the trim
-   node stays at its operating point, the peak after one lower event and after four rising events differed
-   by 0.07 mV, against 1.3 mV with the servo working. The servo's state thus sets most of the difference
-   between a rising train and a search, and the tail sets the part that depends on the previous event.
+   Runs by hand on a copy of the run folder of `signoff sim` of trip_fine_under at slow, sample 1 (schematic
+   of bias, ctrl and ubit, extracted att and obit), with a fixed table of undershoot events in 250 ns slots
+   and a clear before each, read undershoot bit 2's comparator input, TH less F. The same 0.5703 V event
+   reached a peak of 109.4 mV as the first event after the operating point, 106.3 mV after one event of
+   0.5537 V, 106.7 mV after one of 0.605 V, 106.3 mV after one of 1.04 V, 108.7 mV after 2 us without events
+   and 107.6 mV after four rising events from 0.5219 V, where about 107 mV sets the bit. Two states carry an
+   event into the next. ATT's high-pass tail leaves ATT less VMID at -0.3 to -0.7 mV at the start of the
+   slot after a 0.55 to 0.6 V event and at +1.0 mV after a 1.04 V event, against -2.0 mV after a quiet slot,
+   and it is gone one slot later. The offset servo's trim node falls by 0.5 to 1.2 mV for each event of 0.55
+   to 0.6 V and recovers over several microseconds, which moved F against ATT between 4.8 and 2.3 mV in the
+   run. With every bit's servo integrator made 100 times larger, so that the trim node stays at its
+   operating point, the peak after one lower event and after four rising events differed by 0.07 mV, against
+   1.3 mV with the servo working. The servo's state thus sets most of the difference between a rising train
+   and a search, and the tail sets the part that depends on the previous event.
 
 Servo input lag
    A resistor into the reference-side servo gate, with a capacitor to the servo's tail, delays ATT as the
    filter delays F, so that the servo pair sees little of the filter's lag during an event. Ideal elements
    of 26 kOhm and 50 fF in the four undershoot bits, in the same run as Event memory of the bits, cut the
-   trim node's fall to 0.1 to 0.3 mV an event, and the peaks after one lower event and after four rising events
-   differed by 0.2 mV. The peak of the first event fell by 3.5 mV, since the servo pair's load on F
+   trim node's fall to 0.1 to 0.3 mV an event, and the peaks after one lower event and after four rising
+   events differed by 0.2 mV. The peak of the first event fell by 3.5 mV, since the servo pair's load on F
    changed, which would move the undershoot trips by about 1.5 percent and needs the ladders re-centred and
    obit redrawn. With 100 kOhm and no capacitor the trim node fell as much as before. 50 fF to ground
-   instead lowered the peak by about 16 mV, since the four capacitors load ATT. The change is not made, and it is
-   the circuit change that the agreement of search and train needs.
+   instead lowered the peak by about 16 mV, since the four capacitors load ATT. The change is not made, and
+   it is the circuit change that the agreement of search and train needs.
 
 Ascending search
    A search that walked each bit's grid upward from two steps below its guess, so that the event that sets
@@ -491,10 +491,10 @@ Ascending search
 Trapezoidal integration
    method=trap took 47 percent fewer timepoints and 40 percent fewer iterations than gear in a deck of eight
    events run by hand on the same copy. `signoff sim` of trip_fine_under at slow with two samples in the
-   ascending form of Ascending search, run both ways, gave the same code at every event of sample 2, but in sample 1 the event at 0.3002 V set bit 1
-   with trap and not with gear. The pin's first peak also read up to 0.6 percent below that of a reference
-   run with reltol=1e-5 and a 0.5 ns step limit with trap, and up to 0.06 percent below it with gear.
-   Gear stays.
+   ascending form of Ascending search, run both ways, gave the same code at every event of sample 2, but in
+   sample 1 the event at 0.3002 V set bit 1 with trap and not with gear. The pin's first peak also read up
+   to 0.6 percent below that of a reference run with reltol=1e-5 and a 0.5 ns step limit with trap, and up
+   to 0.06 percent below it with gear. Gear stays.
 
 Iteration and step limits
    In the same eight-event deck, 28 percent of the timepoints were rejected. With itl4=30 the run took the
@@ -520,12 +520,12 @@ First guesses per corner
    now misses. The search's events before it changed, and Event memory of the bits allows such a step.
 
 The ladder fault's bench
-   The fault that draws a lower ladder segment at a tenth of its length failed a row of model_trips, a
-   short form of the model bench that took 2.1 minutes a run and 5.9 minutes for the fault's reruns in the
-   CI run before this change. The taps bench prints each tap's departure from VMID in a run of seconds, and
-   the fault now fails its row tap_under_2 (the patched tap read 59.6 mV against a window of 101.5 to 152.3
-   mV in `signoff sim` of the taps bench at tt on a patched copy). The model's own trips are judged from
-   the model bench, which printed them already, and model_trips is gone.
+   The fault that draws a lower ladder segment at a tenth of its length failed a row of model_trips, a short
+   form of the model bench that took 2.1 minutes a run and 5.9 minutes for the fault's reruns in the CI run
+   of the circuit of commit 880c865. The taps bench prints each tap's departure from VMID in a run of
+   seconds, and the fault now fails its row tap_under_2 (the patched tap read 59.6 mV against a window of
+   101.5 to 152.3 mV in `signoff sim` of the taps bench at tt on a patched copy). The model's own trips are
+   judged from the model bench, which printed them already, and model_trips is gone.
 
 Lead of the filter bench
    The filter bench steps at most 0.1 ns, so the 500 ns before its first event cost half of its
@@ -567,14 +567,15 @@ CI run time
    event costs about 700 timepoints against about 430, since every event lies near a trip and each clear
    costs about 180. Each later bit's first event then took the bit before it into account, and the quiet
    slots after a range change dropped their clears, which change no event's code. A CI run of the circuit
-   and benches of commit 880c865 then took 305 CPU-minutes. Each bit's first guess at the run's corner (First guesses per
-   corner), which brought a trip bench to 12 events on average, the ladder fault's move to the taps bench (The ladder fault's bench) and the filter bench's
-   shorter lead (Lead of the filter bench) brought the CI run of commit 2f66b51 to 282 CPU-minutes and 43
-   minutes on 8 cores, of which the four trip benches took 145 and the bubble bench 42 (doc/cpu.rst). The
-   levers that would cut each event's cost, a looser charge tolerance (Charge tolerance of the search) and
-   trapezoidal integration (Trapezoidal integration), changed a code and are refused, the iteration and step
-   limits saved nothing (Iteration and step limits), and a shorter clear path saves about 5 percent of an
-   event (Cost of a clear), so the budget is still missed.
+   and benches of commit 880c865 then took 305 CPU-minutes. Each bit's first guess at the run's corner
+   (First guesses per corner), which brought a trip bench to 12 events on average, the ladder fault's move
+   to the taps bench (The ladder fault's bench) and the filter bench's shorter lead (Lead of the filter
+   bench) brought the CI run of commit 2f66b51 to 282 CPU-minutes and 43 minutes on 8 cores, of which the
+   four trip benches took 145 and the bubble bench 42 (doc/cpu.rst). The levers that would cut each event's
+   cost, a looser charge tolerance (Charge tolerance of the search) and trapezoidal integration (Trapezoidal
+   integration), changed a code and are refused, the iteration and step limits saved nothing (Iteration and
+   step limits), and a shorter clear path saves about 5 percent of an event (Cost of a clear), so the budget
+   is still missed.
 
 Stale search record
    A search deck appends one line per event to search.txt in its working folder, so a second run in the
