@@ -142,7 +142,9 @@ and a bit that no event sets reports 9.99 V. The trip points are untrimmed and i
 
 A bit's trip also depends on the events of the last few microseconds by up to about 1 percent, mostly
 through the offset servo's trim node, which each event pulls and which recovers over several
-microseconds. A search and a rising train of every grid event can therefore set a bit one grid step
+microseconds. These figures come from runs by hand on a copy of a slow trip run, on the schematic of
+bias, ctrl and the undershoot bit with the extracted att and obit (doc/design_failures.rst, Event memory
+of the bits). A search and a rising train of every grid event can therefore set a bit one grid step
 apart where a grid event lies within that 1 percent of the bit's threshold.
 
 The spread of the fine undershoot trips at the fast corner was recorded with sixteen mismatch samples

@@ -4,7 +4,8 @@ Design failures
 Each entry gives what failed, its cause and its fix. Every figure is from the schematic at typical unless it
 names another corner. Figures of a single block come from that block's own test decks, which drive it
 with ideal bias currents and are not kept in the project. Figures of the whole circuit come from the
-named bench, run with `signoff sim` at typical.
+named bench, run with `signoff sim` at typical. Once att and obit were drawn, those two blocks are
+simulated from their extractions in the whole circuit and the other blocks from their schematics.
 
 Bias copies in the bit cells
    A single sg13_hv_nmos of w=4u on VBN carried 8.96 uA instead of 10 uA, and a copy of twice its diode's

@@ -39,7 +39,8 @@ is the smallest excursion on the specification's 3 percent grid that sets its bi
 every event. The verdict of that run is SIGNOFF PASS for all three configurations. Two items of the
 project's own stay open in signoff/pending: CI's CPU time and the agreement of the trip search with the
 full rising train. A bit's trip depends on the events of the last few microseconds by up to about 1
-percent, so the search can read a trip one grid step from the full train where a grid event lies that
+percent (runs by hand on a copy of a slow trip run, schematic of bias, ctrl and ubit with the extracted att
+and obit, in doc/design_failures.rst under Event memory of the bits), so the search can read a trip one grid step from the full train where a grid event lies that
 close to the threshold. Four of the six stretch rows miss at slow sample 1, whose trips are the highest.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
