@@ -460,6 +460,42 @@ def measure_taps(folder):
     return result
 
 
+HOLD_SWEEPS = {"supply": ("hold_supply.txt", 3.6, 1.8), "reference": ("hold_reference.txt", 1.2, 0.4)}
+# the other input of each sweep stays at its corner value, within the bench's source resistance
+HOLD_STEADY = 0.002
+
+
+def hold_level(path, swept, top, bottom, steady_name, steady):
+    """The lowest value of the swept input at which ctrl's released node is high, from a sweep that falls from top to
+    bottom with the other input held at steady. NEVER_SET where released is low at the top of the sweep."""
+    wave = load_wave(path)
+    need(wave, "supply", "reference", "released")
+    values, held, released = wave[swept], wave[steady_name], wave["released"]
+    if values[0] < top - 1e-6 or values[-1] > bottom + 1e-6 or np.any(np.diff(values) >= 0):
+        raise MeasureError(f"{path.name}: the {swept} does not fall from {top} to {bottom} V")
+    if np.max(np.abs(held - steady)) > HOLD_STEADY:
+        raise MeasureError(f"{path.name}: the {steady_name} leaves {steady} V during the sweep")
+    high = released - wave["supply"] / 2
+    edges = np.nonzero(np.sign(high[:-1]) != np.sign(high[1:]))[0]
+    if high[0] <= 0 and len(edges) == 0:
+        return NEVER_SET
+    if high[0] <= 0 or len(edges) != 1:
+        raise MeasureError(f"{path.name}: released does not fall once as the {swept} falls")
+    index = edges[0]
+    fraction = high[index] / (high[index] - high[index + 1])
+    return float(values[index] + fraction * (values[index + 1] - values[index]))
+
+
+def measure_hold(folder, supply, reference):
+    """Lowest supply (reference at its corner value) and lowest reference (supply at its corner value) at which
+    the power-on hold releases, from the hold bench's two sweeps."""
+    folder = Path(folder)
+    return {"supply_v": hold_level(folder / HOLD_SWEEPS["supply"][0], "supply", *HOLD_SWEEPS["supply"][1:],
+                                   "reference", reference),
+            "reference_v": hold_level(folder / HOLD_SWEEPS["reference"][0], "reference",
+                                      *HOLD_SWEEPS["reference"][1:], "supply", supply)}
+
+
 def crossover_margin(frequency, closed):
     """Phase margin of a unity-feedback loop from its closed-loop response H, with L = H/(1 - H)."""
     loop = closed / (1 - closed)
@@ -656,6 +692,8 @@ def run(name, folder):
         return measure_offset(folder)
     if name == "taps":
         return measure_taps(folder)
+    if name == "hold":
+        return measure_hold(folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]))
     if name == "obit_filter":
         return measure_obit_filter(stimuli.bench("filter"), load_wave(folder / "wave.txt"))
     if name in stimuli.SEARCHES:

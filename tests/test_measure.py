@@ -346,3 +346,72 @@ def test_taps_of_a_short_or_missing_run_fail(tmp_path):
     (tmp_path / "taps.txt").write_text("time v(xchip.vmid)\n0 1.5\n1e-6 1.5\n")
     with pytest.raises(measure.MeasureError):
         measure.measure_taps(tmp_path)
+
+
+def write_hold(folder, name, swept, edge, steady, top, bottom, step, released_high_below=False):
+    """A sweep file that falls from top to bottom, with released at the supply above edge and at 0 V below it."""
+    values = np.arange(top, bottom - step / 2, -step)
+    supply = values if swept == "supply" else np.full_like(values, steady)
+    reference = values if swept == "reference" else np.full_like(values, steady)
+    high = (values <= edge) if released_high_below else (values >= edge)
+    released = np.where(high, supply, 0.0)
+    rows = np.column_stack([values, supply, reference, released])
+    text = "v-sweep supply reference released\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows)
+    (folder / name).write_text(text + "\n")
+
+
+def write_holds(folder, supply_edge=2.615, reference_edge=0.783, vdd=3.0, vref=1.2):
+    write_hold(folder, "hold_supply.txt", "supply", supply_edge, vref, 3.6, 1.8, 0.004)
+    write_hold(folder, "hold_reference.txt", "reference", reference_edge, vdd, 1.2, 0.4, 0.002)
+
+
+def test_hold_reads_each_release_level(tmp_path):
+    write_holds(tmp_path)
+    figures = measure.measure_hold(tmp_path, 3.0, 1.2)
+    assert figures["supply_v"] == pytest.approx(2.615, abs=0.004)
+    assert figures["reference_v"] == pytest.approx(0.783, abs=0.002)
+
+
+def test_hold_that_never_releases_reads_the_sentinel(tmp_path):
+    write_holds(tmp_path, supply_edge=3.7, reference_edge=1.3)
+    figures = measure.measure_hold(tmp_path, 3.0, 1.2)
+    assert figures["supply_v"] == measure.NEVER_SET
+    assert figures["reference_v"] == measure.NEVER_SET
+
+
+def test_hold_released_below_its_sweep_fails(tmp_path):
+    write_holds(tmp_path, supply_edge=1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hold(tmp_path, 3.0, 1.2)
+
+
+def test_hold_released_only_at_low_supply_fails(tmp_path):
+    write_holds(tmp_path)
+    write_hold(tmp_path, "hold_supply.txt", "supply", 2.615, 1.2, 3.6, 1.8, 0.004, released_high_below=True)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hold(tmp_path, 3.0, 1.2)
+
+
+def test_hold_at_another_corner_value_fails(tmp_path):
+    write_holds(tmp_path, vdd=3.3)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hold(tmp_path, 3.0, 1.2)
+    write_holds(tmp_path, vref=0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hold(tmp_path, 3.0, 1.2)
+
+
+def test_hold_sweep_short_of_its_range_fails(tmp_path):
+    write_holds(tmp_path)
+    write_hold(tmp_path, "hold_supply.txt", "supply", 2.615, 1.2, 3.6, 2.4, 0.004)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hold(tmp_path, 3.0, 1.2)
+
+
+def test_hold_missing_or_garbled_sweep_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hold(tmp_path, 3.0, 1.2)
+    write_holds(tmp_path)
+    (tmp_path / "hold_reference.txt").write_text("v-sweep supply reference released\n1.2 3.0 1.2\n1.1 3.0 x 3.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hold(tmp_path, 3.0, 1.2)
