@@ -81,6 +81,12 @@ record-spread: setup layout
 	signoff sim $(CONFIG) trip_fine_under --corner fast --samples 16 -j $(JOBS) --out build/signoff/spread
 	$(PYTHON) doc/plots.py build/signoff/spread --spread fast
 
+.PHONY: record-hold
+
+# sixteen mismatch samples of the power-on hold's release levels at each corner of signoff/poweron.toml, run outside CI
+record-hold: setup layout
+	signoff sim signoff/poweron.toml hold --samples 16 -j $(JOBS) --out build/signoff/hold
+
 .PHONY: cpu
 
 # run time of every bench from the folders of a run

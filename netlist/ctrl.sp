@@ -7,18 +7,17 @@ xslewcopy steady slew vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u 
 xslewsource steady vbp vdda vdda sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; about 0.15 uA, the slew rate's threshold
 
 * supply level sense
-* trip is vsg plus two vgs plus an i_u drop, whose rise with temperature offsets the vt fall.
-xlevelpmos stackp stackp vdda vdda sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; diode, one vsg of the trip level
-xlevelnmos stackp stackp stackn vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; diode, one vgs of the trip level
-xlevelresistor stackn level vss rppd w=0.5u l=400u                                                   ; 0.24 V at tt, trims the trip to 2.7 V
-xlevelsink level vbn vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; about 1.2 uA once above the trip
-xlevelsense low level vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; one vgs more, switches when the stack conducts
-xlevelsource low vbp vdda vdda sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; long, a weak pull-up against the sense device
+* the level is vsg plus 1.6 times the sense's vgs. The stack sets its own current through the resistors, so the core's
+* mismatch reaches the level only through the sense device's weak pull-up.
+xlevelpmos stackp stackp vdda vdda sg13_hv_pmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; diode near its zero-drift density, so its vsg holds over temperature
+xlevelupper stackp level vss rppd w=0.5u l=460u                                                     ; 0.6 of the lower resistor, which sets the sense's share of the level
+xlevellower level vss vss rppd w=0.5u l=760u                                                        ; about 2 uA through the stack at the level
+xlevelsense low level vss vss sg13_hv_nmos w=1u l=12u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; long, at the density where its vgs moves little as the core current rises with temperature
+xlevelsource low vbp vdda vdda sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; about 0.15 uA, a weak pull-up against the sense device
 
 * reference level sense
-xreferencesense unready vref refsource vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide, so its vgs is small beside the resistor's drop
-xreferenceresistor refsource vss vss rppd w=0.5u l=400u                                              ; trip near 1.0 V
-xreferencesource unready vbp vdda vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; about 1.2 uA
+xreferencesense unready vref vss vss sg13_hv_nmos w=2u l=3.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; gate load only, at the density where its vgs at the pull-up current moves little over temperature
+xreferencesource unready vbp vdda vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; about 1.2 uA
 
 * timer
 * the threshold is a core copy through an rppd, so the time follows r times c rather than i_u.
