@@ -85,7 +85,7 @@ record-spread: setup layout
 
 # sixteen mismatch samples of the power-on hold's release levels at each corner of signoff/poweron.toml, run outside CI
 record-hold: setup layout
-	signoff sim signoff/poweron.toml hold --samples 16 -j $(JOBS) --out build/signoff/hold
+	signoff sim benches/hold_record.toml hold -j $(JOBS) --out build/signoff/hold
 
 .PHONY: cpu
 

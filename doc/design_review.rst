@@ -312,3 +312,19 @@ Event memory of the bits).
        F cut that fall to about a fifth, but moved the undershoot trips by about 1.5 percent, so the
        ladders and the drawn obit would have to follow.
      - Event memory of the bits and Servo input lag in doc/design_failures.rst; open in signoff/pending
+
+Runs of the power-on hold with mismatch at ss, 3.0 V and 125 C added one case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Two of eight samples there held RST high for good, because a copy of the core current set the supply
+       level.
+     - serious
+     - The supply sense sets its own current through rppd, and neither sense carries a core-current drop.
+     - rows of signoff/poweron.toml

@@ -51,6 +51,7 @@ PARAMETERS = {
     "bubble": "Codes that are not thermometer codes, 16 amplitude steps per polarity and range",
     "overstress": "Largest voltage between two terminals of a transistor on ATT, B or a filter node, "
                   "2.5 V excursions",
+    "overstress_any": "Largest voltage between two terminals of any transistor, 2.5 V excursions",
     "filter_loss": "Loss of the 20 MHz first peak through the mirror filter of bit 1",
     "stability_bias": "Phase margin of the reference loop",
     "stability_filter_over": "Phase margin of the overshoot mirror filter",

@@ -85,8 +85,8 @@ module ledgewatch(rail, vref, range, clr, over0, over1, over2, over3, under0, un
     parameter real output_delay_over = 2.81e-09 from (0:inf);
     parameter real output_delay_under = 3.17e-09 from (0:inf);
     parameter real block_time = 9.87e-07 from (0:inf);
-    parameter real hold_level = 2.78 from (0:inf);
-    parameter real hold_delay = 1.18e-05 from (0:inf);
+    parameter real hold_level = 2.66 from (0:inf);
+    parameter real hold_delay = 1.22e-05 from (0:inf);
 
     localparam real set_width = 0.02;
     localparam real logic_width = 0.02;

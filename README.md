@@ -143,7 +143,7 @@ and every Python step runs from it.
 | `make layout` | draws att and obit into build/layout/ from the kit's PCells |
 | `make rules` | measures LU.b and the wide-metal spacing rules on both layouts with the project's own script |
 | `make bench BENCH=latency CORNER=slow` | one bench at one corner |
-| `make signoff` | every check of the whole circuit, as CI runs it (CI also runs signoff/att.toml and signoff/obit.toml) |
+| `make signoff` | every check of the whole circuit, as CI runs it (CI also runs signoff/att.toml, signoff/obit.toml and signoff/poweron.toml) |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside CI |
 | `make stimuli` | rewrites the generated stimulus and probe files after a table or netlist changes |
 | `make model` | compiles the Verilog-A model, model/ledgewatch.va, with OpenVAF into build/model/ |
@@ -151,6 +151,7 @@ and every Python step runs from it.
 | `make record-frequency` | the model's trips against the ringing frequency from 5 to 100 MHz |
 | `make record-methods` | two slow samples of the fine undershoot trips found by the search, by the full rising train and by the 4 percent train without clears |
 | `make record-spread` | sixteen mismatch samples of the fine undershoot trips at fast, with each bit's mean and sigma |
+| `make record-hold` | sixteen mismatch samples of the power-on hold's release levels at each corner of signoff/poweron.toml |
 | `make cpu RUN=build/signoff` | the table of every bench's run time from a run's folders, as in doc/cpu.rst |
 | `make plots RUN=build/signoff` | the datasheet's plots and its table of characteristics from a run's outputs |
 
@@ -160,9 +161,9 @@ and every Python step runs from it.
 |---|---|
 | netlist | one subcircuit a file (att, bias, ctrl, obit, ubit) and the top, ledgewatch.sp |
 | model | the Verilog-A model of the macro |
-| benches | the ngspice decks, their shared parts in lib, the event tables and trip searches (stimuli.py), the measurements (measure.py, netlists.py), the model bench (model.py), the model records (records.py), the run-time table (cpu.py) and the configurations of the crossings and of the trip methods' record |
+| benches | the ngspice decks, their shared parts in lib, the event tables and trip searches (stimuli.py), the measurements (measure.py, netlists.py), the model bench (model.py), the model records (records.py), the run-time table (cpu.py) and the configurations of the crossings, of the trip methods' record and of the power-on hold's record |
 | layout | one gdstk script a drawn block, their shared drawing helpers (drawing.py), the plot script and the rule script |
-| signoff | the configurations of the whole circuit and of the drawn blocks, their copies of the locked limits, and the pending list |
+| signoff | the configurations of the whole circuit, of the drawn blocks and of the power-on hold, their copies of the locked limits, and the pending list |
 | tests | pytest tests of the measurements and the rule script, their cases, and the planted faults |
 | doc | the datasheet, its plots and their script, the design review and the design failures |
 
