@@ -10,8 +10,9 @@ rreference referencesource vref 1k
 vrail rail 0 {vrail}
 vrange rangesource 0 0
 rrange rangesource range 1k
-vclear clearsource 0 0
-rclear clearsource clr 1k
+* clr follows the supply, so every latch rests cleared and the operating point has one solution. released is
+* formed ahead of the clear gate, so clr does not move it
+rclear vdda clr 1k
 
 * output loads
 cover0 over0 0 50f
@@ -28,12 +29,12 @@ cunder3 under3 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vsupply 3.6 1.8 -4m
+dc vsupply 3.6 1.8 -10m
 let released = v(xchip.xctrl.released)
 let supply = v(vdda)
 let reference = v(vref)
 wrdata hold_supply.txt supply reference released
-dc vreference 1.2 0.4 -2m
+dc vreference 1.2 0.4 -5m
 let released = v(xchip.xctrl.released)
 let supply = v(vdda)
 let reference = v(vref)
