@@ -221,10 +221,19 @@ Power-up, clear and range
 -------------------------
 
 RST holds every latch cleared at power-up while VDDA rises faster than about 0.1 V/us, until VDDA exceeds
-about 2.7 V and VREF about 1.0 V, and then until a timer of a few microseconds has run, so that VMID and
-the offset servos have settled before the first event. The powerup bench ramps VDDA, the rail and VREF
-together from 0 V with CLR low, and the table of characteristics gives the time and the supply at which
-RST falls, the bits set during the ramp and the bits set by the first events after it.
+a level between 2.18 and 2.85 V and VREF one between 0.67 and 0.89 V, and then until a timer of a few
+microseconds has run, so that VMID and the offset servos have settled before the first event. The powerup
+bench ramps VDDA, the rail and VREF together from 0 V with CLR low, and the table of characteristics gives
+the time and the supply at which RST falls, the bits set during the ramp and the bits set by the first
+events after it.
+
+The two levels were recorded with sixteen mismatch samples at each of ten corners, which pair tt, ss and ff
+transistors with both ends of the temperature range and ss and ff with either corner of the passives, at a
+3.0 V supply (`make record-hold` on commit a757f0f, whole circuit with the extracted att and obit). The
+supply level's sigma is 22 to 26 mV at each corner, and each corner's mean lies at least 9.1 of its sigmas
+below the 3.0 V minimum supply, the least at ss, -40 C with the fast passives. The reference level's sigma is
+9 to 11 mV. It moved by 1 mV between a 3.0 and a 3.6 V supply in runs by hand of the bias and ctrl
+schematics alone.
 
 CLR is level-sensitive and reset-dominant. While it is high no bit can set. A bit whose comparator is
 still above its threshold when CLR falls sets at once, so the code read after a clear can reflect an

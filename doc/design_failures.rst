@@ -583,3 +583,29 @@ Stale search record
    same folder left the earlier run's lines in front and the measurement refused the record as out of
    order. The model bench deletes the record before each of its searches. The trip benches run in folders
    that signoff empties first, and a rerun by hand in a used folder still fails with that message.
+
+Power-on hold at the hot slow corner
+   At ss, 3.0 V and 125 C with the slow corner's passives, two of eight mismatch samples of the whole circuit
+   released the hold only at 3.010 and 3.018 V, and the powerup bench left RST high for good in the first of
+   them, so no event set a bit (hold and powerup benches of commit cb4bd19 with signoff sim). The supply
+   sense stacked a pmos diode, an nmos diode, an rppd that carried a copy of the core current, and the sense
+   device's vgs. The copy's drop went from 0.19 V at -40 C to 0.41 V at 125 C at tt and carried the core
+   current's mismatch, so the level's sigma was 80 mV over sixteen samples at that corner, against 25 mV with
+   the bias block's mismatch switched off (runs by hand of the bias and ctrl schematics alone). The VREF sense
+   had the same drop, and at ss, 125 C with the fast passives it never became ready at 1.2 V.
+
+   The supply sense is now a pmos diode near its zero-drift density over two rppd to ground, with the sense
+   device's gate at their junction, so the stack sets its own current and the core current reaches the level
+   only through the sense device's weak pull-up. The VREF sense is one nmos at the density where its vgs
+   moves little over temperature. Three forms failed first in the same runs by hand. An nmos diode stacked
+   on the resistor had body effect, and its level fell 340 mV from -40 to 125 C at tt. A pull-up copied from
+   the stack's own diode made the sense self-biased and moved the level by 200 to 450 mV over temperature.
+   Denser pmos diodes flattened tt but widened the spread between the passives' corners to 290 mV. The
+   record of the repaired hold is in the datasheet (Power-up, clear and range).
+
+Operating point of the hold bench
+   The hold bench's first runs at tt and -40 C failed gmin and source stepping in some mismatch samples and
+   fell back to a transient operating point that ran for minutes, because the bits' latches had no
+   determinate state with CLR low. CLR now follows VDDA through 1 kOhm, so every latch rests cleared, and the
+   same sample converged in 47 s. Its sweeps step by 10 and 5 mV, which read 2.535 and 0.7775 V on that
+   sample against 2.530 and 0.777 V at 4 and 2 mV, in about half the time.
