@@ -163,6 +163,8 @@ beyond the three signed-off corners (`make crossings`, benches/crossings.toml, o
 schematic of every other block): fast_low (ff, 3.0 V, 125 C), slow_high (ss, 3.6 V, 125 C), slow_fast_passives (ss, 3.0 V, -40 C,
 resistors and capacitors bcs) and fast_slow_passives (ff, 3.6 V, 125 C, resistors and capacitors wcs). The
 slow corner itself (ss, 3.0 V, -40 C) is one of CI's corners. That run gave SIGNOFF PASS on its own rows.
+A second run on commit a757f0f, with the power-on hold's new level senses, gave SIGNOFF PASS and every
+figure of the table below to the digits shown.
 
 .. list-table::
    :header-rows: 1
