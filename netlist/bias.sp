@@ -2,7 +2,7 @@
 * ladder segment lengths, change these to re-centre the taps
 .param lref=371.8u
 .param lo0=17.0u lo1=26.0u lo2=26.0u lo3=26.0u
-.param lu0=15.6u lu1=23.2u lu2=25.2u lu3=25.2u
+.param lu0=15.6u lu1=21.3u lu2=27.1u lu3=25.2u
 
 * constant-gm core
 xcorediode vbn vbn vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u              ; unit device of every bit copy, at I_U
