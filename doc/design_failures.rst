@@ -609,3 +609,14 @@ Operating point of the hold bench
    determinate state with CLR low. CLR now follows VDDA through 1 kOhm, so every latch rests cleared, and the
    same sample converged in 47 s. Its sweeps step by 10 and 5 mV, which read 2.535 and 0.7775 V on that
    sample against 2.530 and 0.777 V at 4 and 2 mV, in about half the time.
+
+Undershoot bit 2 after the level sense's change
+   The first CI run with the new level senses (commit 15dd3ac) read the fine undershoot bit 2 at 0.605 V in
+   slow sample 1 against its 0.6 V limit, where the CI run of commit 2f66b51 had read 0.5874 V. Mismatch
+   draws follow the order in which the netlist expands, and ctrl had lost two MOS devices, so every bit drawn
+   after it took new values. A copy with two unconnected dummy MOS in ctrl read 0.5874 V again (trip bench
+   at slow with signoff sim, not kept). The bit's readings spanned 0.477 to 0.605 V over the corners and
+   samples of that run, so the trip sat about 40 mV above the middle of its window. Tap 2 of the lower ladder
+   was lowered from 126.9 to 120.8 mV at tt by moving 1.9 um from the ladder's second segment to its third,
+   which leaves the other taps in place. The trip bench then read bit 2 at 0.450 to 0.587 V over the three
+   corners with four samples each (signoff sim on commit 746ff8c).
