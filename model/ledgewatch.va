@@ -55,33 +55,33 @@ module ledgewatch(rail, vref, range, clr, over0, over1, over2, over3, under0, un
     parameter real threshold_over2 = 0.225 from (0:inf);
     parameter real threshold_over3 = 0.31 from (0:inf);
     parameter real threshold_under0 = 0.053 from (0:inf);
-    parameter real threshold_under1 = 0.129 from (0:inf);
+    parameter real threshold_under1 = 0.123 from (0:inf);
     parameter real threshold_under2 = 0.211 from (0:inf);
     parameter real threshold_under3 = 0.293 from (0:inf);
     parameter real coupling_over0 = 0.0277 from [0:1);
     parameter real coupling_over1 = 0.0332 from [0:1);
-    parameter real coupling_over2 = 0.0381 from [0:1);
+    parameter real coupling_over2 = 0.0382 from [0:1);
     parameter real coupling_over3 = 0.0408 from [0:1);
     parameter real coupling_under0 = 0.0333 from [0:1);
-    parameter real coupling_under1 = 0.0406 from [0:1);
-    parameter real coupling_under2 = 0.0453 from [0:1);
-    parameter real coupling_under3 = 0.0473 from [0:1);
+    parameter real coupling_under1 = 0.04 from [0:1);
+    parameter real coupling_under2 = 0.045 from [0:1);
+    parameter real coupling_under3 = 0.047 from [0:1);
     parameter real comparator_charge_over0 = 2.12e-10 from (0:inf);
-    parameter real comparator_charge_over1 = 1.7e-10 from (0:inf);
+    parameter real comparator_charge_over1 = 1.71e-10 from (0:inf);
     parameter real comparator_charge_over2 = 1.72e-10 from (0:inf);
     parameter real comparator_charge_over3 = 1.58e-10 from (0:inf);
     parameter real comparator_charge_under0 = 1.92e-10 from (0:inf);
-    parameter real comparator_charge_under1 = 1.59e-10 from (0:inf);
-    parameter real comparator_charge_under2 = 1.4e-10 from (0:inf);
+    parameter real comparator_charge_under1 = 1.6e-10 from (0:inf);
+    parameter real comparator_charge_under2 = 1.41e-10 from (0:inf);
     parameter real comparator_charge_under3 = 1.35e-10 from (0:inf);
     parameter real gain_time_over0 = 7.82e-09 from (0:inf);
     parameter real gain_time_over1 = 1.63e-08 from (0:inf);
     parameter real gain_time_over2 = 1.84e-08 from (0:inf);
     parameter real gain_time_over3 = 2.15e-08 from (0:inf);
     parameter real gain_time_under0 = 1.49e-08 from (0:inf);
-    parameter real gain_time_under1 = 2.73e-08 from (0:inf);
-    parameter real gain_time_under2 = 3.63e-08 from (0:inf);
-    parameter real gain_time_under3 = 3.93e-08 from (0:inf);
+    parameter real gain_time_under1 = 2.65e-08 from (0:inf);
+    parameter real gain_time_under2 = 3.61e-08 from (0:inf);
+    parameter real gain_time_under3 = 3.91e-08 from (0:inf);
     parameter real output_delay_over = 2.81e-09 from (0:inf);
     parameter real output_delay_under = 3.17e-09 from (0:inf);
     parameter real block_time = 9.87e-07 from (0:inf);

@@ -1,18 +1,18 @@
 * a deck sets a model_ value by a .param line after this include, since the last value of a parameter wins
 * typical parameters as the model bench extracts them at tt, for the records; the model bench sets its own
-.param model_ratio_fine=0.454913 model_ratio_coarse=0.234731 model_highpass_tau=105.245n model_reset_coupling=0.00995927
-.param model_tau_over0=1.23001n model_tau_over1=1.2361n model_tau_over2=1.19454n model_tau_over3=1.1567n
-.param model_tau_under0=1.25594n model_tau_under1=1.27682n model_tau_under2=1.26255n model_tau_under3=1.23575n
+.param model_ratio_fine=0.454885 model_ratio_coarse=0.234717 model_highpass_tau=105.346n model_reset_coupling=0.00995912
+.param model_tau_over0=1.23001n model_tau_over1=1.2361n model_tau_over2=1.19453n model_tau_over3=1.1567n
+.param model_tau_under0=1.25593n model_tau_under1=1.27612n model_tau_under2=1.26263n model_tau_under3=1.23587n
 .param model_threshold_over0=0.0555185 model_threshold_over1=0.140508 model_threshold_over2=0.224564 model_threshold_over3=0.309524
-.param model_threshold_under0=0.0529861 model_threshold_under1=0.128707 model_threshold_under2=0.210855 model_threshold_under3=0.293065
-.param model_coupling_over0=0.0277361 model_coupling_over1=0.0331507 model_coupling_over2=0.0381485 model_coupling_over3=0.0407717
-.param model_coupling_under0=0.0333003 model_coupling_under1=0.040578 model_coupling_under2=0.04528 model_coupling_under3=0.0472781
-.param model_comparator_charge_over0=0.211751n model_comparator_charge_over1=0.170477n model_comparator_charge_over2=0.171567n model_comparator_charge_over3=0.157669n
-.param model_comparator_charge_under0=0.191846n model_comparator_charge_under1=0.158718n model_comparator_charge_under2=0.140332n model_comparator_charge_under3=0.135099n
-.param model_gain_time_over0=7.82046n model_gain_time_over1=16.306n model_gain_time_over2=18.4421n model_gain_time_over3=21.4661n
-.param model_gain_time_under0=14.9456n model_gain_time_under1=27.2822n model_gain_time_under2=36.263n model_gain_time_under3=39.274n
-.param model_output_delay_over=2.81343n model_output_delay_under=3.17174n
-.param model_block_time=986.62n model_hold_level=2.78174 model_hold_delay=11.7994u
+.param model_threshold_under0=0.0529861 model_threshold_under1=0.122609 model_threshold_under2=0.210855 model_threshold_under3=0.293065
+.param model_coupling_over0=0.0277479 model_coupling_over1=0.0331648 model_coupling_over2=0.0381644 model_coupling_over3=0.0407878
+.param model_coupling_under0=0.0333179 model_coupling_under1=0.0400104 model_coupling_under2=0.0450492 model_coupling_under3=0.0470385
+.param model_comparator_charge_over0=0.21179n model_comparator_charge_over1=0.170507n model_comparator_charge_over2=0.171592n model_comparator_charge_over3=0.157694n
+.param model_comparator_charge_under0=0.19182n model_comparator_charge_under1=0.160121n model_comparator_charge_under2=0.14073n model_comparator_charge_under3=0.135488n
+.param model_gain_time_over0=7.81795n model_gain_time_over1=16.302n model_gain_time_over2=18.4384n model_gain_time_over3=21.4614n
+.param model_gain_time_under0=14.9438n model_gain_time_under1=26.5065n model_gain_time_under2=36.0651n model_gain_time_under3=39.065n
+.param model_output_delay_over=2.81392n model_output_delay_under=3.17144n
+.param model_block_time=986.639n model_hold_level=2.65637 model_hold_delay=12.1794u
 .model ledgewatch_model ledgewatch
 + ratio_fine={model_ratio_fine} ratio_coarse={model_ratio_coarse} highpass_tau={model_highpass_tau}
 + reset_coupling={model_reset_coupling}
