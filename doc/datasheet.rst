@@ -117,7 +117,7 @@ the attenuator's ratio changes, so the coarse trips are twice the fine trips.
    * - OVER[1], UNDER[1]
      - 0.5 V
      - 1.0 V
-     - 140.5 and 128.7 mV
+     - 140.5 and 122.6 mV
    * - OVER[2], UNDER[2]
      - 0.75 V
      - 1.5 V
@@ -127,7 +127,7 @@ the attenuator's ratio changes, so the coarse trips are twice the fine trips.
      - 2.0 V
      - 309.5 and 293.1 mV
 
-The DC thresholds are those that the model bench printed at tt in the CI run of commit 2f66b51, from block
+The DC thresholds are those that the model bench printed at tt in the CI run of commit a0ac516, from block
 runs on the schematic of bias and the undershoot bit and the extracted overshoot bit. They
 lie well below the first peak that a nominal trip puts on ATT, because the comparator must integrate its
 overdrive over the lobe before the latch sets, and the ladder taps are placed for that.
@@ -148,8 +148,8 @@ of the bits). A search and a rising train of every grid event can therefore set 
 apart where a grid event lies within that 1 percent of the bit's threshold.
 
 The spread of the fine undershoot trips at the fast corner was recorded with sixteen mismatch samples
-(`make record-spread` on the netlists and trip bench of commit 80ff481, with the schematic of bias, ctrl
-and the undershoot bit and the extracted att and obit). Bit 1 lies 4.2 sigma above its 0.1875 V limit.
+(`make record-spread` on the netlists and trip bench of commit a0ac516, with the schematic of bias, ctrl
+and the undershoot bit and the extracted att and obit). Bit 1 lies 3.0 sigma above its 0.1875 V limit.
 
 .. list-table::
    :header-rows: 1
@@ -161,15 +161,15 @@ and the undershoot bit and the extracted att and obit). Bit 1 lies 4.2 sigma abo
      - UNDER[2]
      - UNDER[3]
    * - mean
-     - 0.2312 V
-     - 0.4802 V
-     - 0.7353 V
-     - 0.9836 V
+     - 0.2313 V
+     - 0.4571 V
+     - 0.7433 V
+     - 0.9875 V
    * - sigma
-     - 10.4 mV
-     - 15.9 mV
-     - 20.8 mV
-     - 15.0 mV
+     - 14.5 mV
+     - 18.2 mV
+     - 12.6 mV
+     - 18.1 mV
 
 The sigmas include the grid's quantization, since each sample's trip lies on a 3 percent step.
 
@@ -177,14 +177,14 @@ The sigmas include the grid's quantization, since each sample's trip lies on a 3
    :width: 100%
 
    Bits set against excursion in both ranges, from the events of the four trip searches of the CI run of
-   commit 2f66b51, four mismatch samples at each corner, on the whole circuit. The searches run only the
+   commit a0ac516, four mismatch samples at each corner, on the whole circuit. The searches run only the
    events near each trip, so each step is drawn at its search's bracket. The grey boxes are the limits of
    each bit's trip, and a cross marks a code that is not a thermometer code.
 
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run of commit 2f66b51. In the whole circuit the attenuator
+Every figure in this section comes from the CI run of commit a0ac516. In the whole circuit the attenuator
 and the overshoot bits are simulated from their extracted layouts, and bias, ctrl and the undershoot bits
 from their schematics with junction areas and wire loads, the undershoot bit's taken node by node from
 the overshoot bit's extraction. The sign-off table calls these
@@ -201,13 +201,13 @@ from BLK in the function bench's waveforms.
 
    Response of the mirror filter of bit 1 of each polarity from ATT to its filtered node at each corner,
    and the overshoot filter's first peak against ATT's, from the filter bench of the CI run of commit
-   2f66b51 on the whole circuit. The grey line marks 20 MHz.
+   a0ac516 on the whole circuit. The grey line marks 20 MHz.
 
 .. figure:: latched_event.png
    :width: 80%
 
    A fine-range overshoot event of 1.3 times bit 4's nominal trip at tt, from the latency bench of the CI
-   run of commit 2f66b51 on the whole circuit. The blue line marks the first peak at RAIL and the red line
+   run of commit a0ac516 on the whole circuit. The blue line marks the first peak at RAIL and the red line
    OVER[3]'s rise. RST clears the code at the end of the slot.
 
 .. figure:: trip_frequency.png
@@ -255,7 +255,7 @@ and its load are common-centroid, the mirror diode and its copies are interdigit
 is common-centroid. The project's rule script measures the latch-up tie distance (LU.b) and the
 wide-metal spacing rules on both layouts.
 
-The sizes are the bounding boxes of the layouts that the CI run of commit 2f66b51 drew.
+The sizes are the bounding boxes of the layouts that the CI run of commit a0ac516 drew.
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +301,7 @@ and the transistors' by the trip benches' search across a window around them, an
 both ends of the transistors' bracket.
 
 The records below come from the model alone, with the parameters that the model bench extracts at tt, run
-by `make record-transfer` and `make record-frequency` on commit 2f66b51. The transfer record stepped 1 percent in both ranges and
+by `make record-transfer` and `make record-frequency` on commit 83b6563. The transfer record stepped 1 percent in both ranges and
 polarities with a clear between events, 904 events, and found no code that is not a thermometer code and
 no bit that drops out above its trip.
 
@@ -316,22 +316,22 @@ no bit that drops out above its trip.
      - Bit 4
    * - transfer, fine overshoot
      - 0.2465 V
-     - 0.5098 V
-     - 0.7592 V
+     - 0.5099 V
+     - 0.7590 V
      - 0.9925 V
    * - transfer, fine undershoot
      - 0.2416 V
-     - 0.4906 V
+     - 0.4715 V
      - 0.7439 V
-     - 0.9843 V
+     - 0.9845 V
    * - transfer, coarse overshoot
      - 0.4737 V
      - 0.9797 V
-     - 1.4591 V
+     - 1.4592 V
      - 1.9266 V
    * - transfer, coarse undershoot
      - 0.4737 V
-     - 0.9524 V
+     - 0.9153 V
      - 1.4439 V
      - 1.9076 V
    * - frequency, fine overshoot at 5 MHz
@@ -343,7 +343,7 @@ no bit that drops out above its trip.
      - 0.7759 V
      - 1.3243 V
      - 1.7825 V
-     - 2.1307 V
+     - 2.1302 V
 
 The frequency record ran ten frequencies from 5 to 100 MHz in both ranges and polarities at 2 percent
 steps and found every bit set in every run. The trips are lowest between 7 and 10 MHz and rise steeply above
@@ -360,8 +360,13 @@ These items stand in signoff/pending.
 
    * - Item
      - Reason
+   * - overstress of every transistor
+     - The overstress bench reads only the transistors with a terminal on ATT, B or a filter node, so the
+       largest voltage across any transistor of the macro is not measured yet.
+   * - ubit layout
+     - The undershoot bit is not drawn, so its own filter-loss row has no configuration.
    * - CPU time
-     - The CI run of commit 2f66b51 took 282 CPU-minutes against a budget of 230, so CI would not fit
+     - The CI run of commit a0ac516 took 368 CPU-minutes against a budget of 230, so CI would not fit
        120 minutes on a 2-core machine. doc/cpu.rst gives each bench's share, and the levers that would
        cut an event's cost changed a code and are refused.
    * - trip method

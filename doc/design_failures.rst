@@ -576,7 +576,9 @@ CI run time
    cost, a looser charge tolerance (Charge tolerance of the search) and trapezoidal integration (Trapezoidal
    integration), changed a code and are refused, the iteration and step limits saved nothing (Iteration and
    step limits), and a shorter clear path saves about 5 percent of an event (Cost of a clear), so the budget
-   is still missed.
+   is still missed. The CI run of commit a0ac516, which adds the power-on hold's configuration (8.5
+   minutes), took 368 CPU-minutes and 61 minutes on 8 cores, with each bench that both runs ran taking 1.1 to
+   1.9 times as long a run (doc/cpu.rst).
 
 Stale search record
    A search deck appends one line per event to search.txt in its working folder, so a second run in the

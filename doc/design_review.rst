@@ -250,10 +250,12 @@ netlists, the extracted obit and the model bench.
    * - UNDER[0] in fine tripped at 0.2349 V at typical, 6 percent below nominal, and at 0.2028 V in one
        fast sample against the 0.1875 V limit, about 1.5 sigma of margin.
      - serious
-     - The lower ladder was re-centred on the search's trips once ubit carried its extracted loads, so every
-       fine trip at typical lies within 2 percent of nominal and every coarse trip within 3 percent.
+     - The lower ladder was re-centred on the search's trips once ubit carried its extracted loads, so in
+       that run every fine trip at typical lay within 2 percent of nominal and every coarse trip within 3
+       percent. After tap 2 was lowered by 4.8 percent, every four-sample mean at typical lies within 3
+       percent of nominal in the CI run of commit a0ac516.
      - trip rows; `make record-spread` (16 samples of the fine undershoot trips at fast), whose mean and
-       sigma are in the datasheet (bit 1 4.2 sigma above its limit)
+       sigma are in the datasheet (bit 1 3.0 sigma above its limit)
    * - ubit carried 1 to 2 fF of estimated wiring on nodes where the extracted obit has 4 to 9 fF, so the
        undershoot code was judged with loads that the drawn bit does not have.
      - serious
@@ -268,8 +270,8 @@ netlists, the extracted obit and the model bench.
        the trip benches' search around the model's trips, and each bit is judged against both ends of the
        transistors' bracket. Each bit's comparator is two integrators in series fitted from overdrives of
        20 to 80 mV, and its tap follows ATT by a coupling fitted from the gain run.
-     - row model_agreement, 4.33, 6.11 and 4.54 percent at tt, slow and fast in the CI run of commit
-       2f66b51
+     - row model_agreement, 4.01, 6.22 and 4.46 percent at tt, slow and fast in the CI run of commit
+       a0ac516
    * - The model held BLK for a fixed 0.4 us and released its power-on hold at a fixed 2.7 V.
      - minor
      - The block time, the hold's level and its delay come from a short ctrl run at the corner.
@@ -290,8 +292,8 @@ netlists, the extracted obit and the model bench.
      - The search cuts a trip bench from about 45 events to 8 to 16, starting each bit at its trip at the
        run's corner, quiet slots after a range change no longer clear, the model bench's transistor runs
        use the same search, and the ladder fault fails a bench of seconds.
-     - the CPU table in doc/cpu.rst: 282 CPU-minutes and 43 minutes on 8 cores in the CI run of commit
-       2f66b51, so the budget is still missed and stays open in signoff/pending
+     - the CPU table in doc/cpu.rst: 368 CPU-minutes and 61 minutes on 8 cores in the CI run of commit
+       a0ac516, so the budget is still missed and stays open in signoff/pending
 
 The disagreement between the search and the full train was then worked through by hand on a copy of a
 slow run folder, with fixed tables of events and the bits' internal nodes saved (doc/design_failures.rst,
