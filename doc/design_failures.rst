@@ -588,8 +588,9 @@ Stale search record
 
 Power-on hold at the hot slow corner
    At ss, 3.0 V and 125 C with the slow corner's passives, two of eight mismatch samples of the whole circuit
-   released the hold only at 3.010 and 3.018 V, and the powerup bench left RST high for good in the first of
-   them, so no event set a bit (hold and powerup benches of commit cb4bd19 with signoff sim). The supply
+   released the hold only at 3.010 and 3.018 V (hold bench as first written, 2 mV steps, on the circuit of
+   commit 7dd7626), and the powerup bench left RST high for good in the first of them, the one failing
+   sample among four, so no event set a bit (powerup bench of commit cb4bd19 with signoff sim). The supply
    sense stacked a pmos diode, an nmos diode, an rppd that carried a copy of the core current, and the sense
    device's vgs. The copy's drop went from 0.19 V at -40 C to 0.41 V at 125 C at tt and carried the core
    current's mismatch, so the level's sigma was 80 mV over sixteen samples at that corner, against 25 mV with
