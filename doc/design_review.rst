@@ -327,8 +327,8 @@ Runs of the power-on hold with mismatch at ss, 3.0 V and 125 C added one case.
      - Severity
      - Fix
      - Covered by
-   * - Two of eight samples there released only above 3.0 V, because a copy of the core current set the
+   * - Two of eight samples there released above 3.0 V, because a copy of the core current set the
        supply level.
      - serious
-     - The supply sense sets its own current through rppd, and neither sense carries a core-current drop.
+     - The supply sense sets its own current through rppd, and neither sense has a core-current drop.
      - rows of signoff/poweron.toml
