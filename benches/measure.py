@@ -571,48 +571,59 @@ def largest_stress(devices, wave):
     return worst, where
 
 
-def measure_overstress(folder):
-    text = (folder / "run.sp").read_text()
-    cells = folder / "cells.spice"
-    if cells.is_file():
-        text = cells.read_text() + "\n" + text
-    try:
-        devices = netlists.stressed(netlists.chip_devices(text), netlists.STRESS_PATTERNS)
-    except netlists.NetlistError as error:
-        raise MeasureError(str(error)) from None
-    wave = load_wave(folder / "stress.txt")
-    worst, where = largest_stress(devices, wave)
-    print(f"{len(devices)} devices on att, b and the filter nodes; the largest stress is on {where}")
-    return {"vmax_v": worst}
-
-
-ATT_STRESS_NETS = (r"att", r"xatt\.b")
-ATT_STRESS_EXCURSION = 2.5
+STRESS_EXCURSION = 2.5
 EXCURSION_TOLERANCE = 0.05
 
 
-def measure_att_stress(folder):
-    """Largest stress on the attenuator's own transistors with a terminal on ATT or B. Extraction renames
-    devices, so they are found by their nets in the netlist that the run simulated."""
-    text = (folder / "run.sp").read_text()
-    cells = folder / "cells.spice"
-    if cells.is_file():
-        text = cells.read_text() + "\n" + text
-    try:
-        devices = netlists.stressed(netlists.chip_devices(text, "xatt"), ATT_STRESS_NETS)
-    except netlists.NetlistError as error:
-        raise MeasureError(str(error)) from None
-    if not devices:
-        raise MeasureError("no transistor of xatt has a terminal on att or b")
-    wave = load_wave(folder / "stress.txt")
+def check_stress_events(wave):
+    """Each event of the overstress bench reaches 2.5 V at the pin in its own polarity."""
     need(wave, "time", "v(rail)")
     bench = stimuli.bench("overstress")
     for index, slot in ring_slots(bench):
         polarity = slot_polarity(slot)
         excursion, _ = first_peak(wave["time"], wave["v(rail)"], bench.start(index), polarity)
         print(f"event {index} polarity {polarity:+d} coarse {int(slot.coarse)} excursion {excursion:.3f} V")
-        if abs(excursion / ATT_STRESS_EXCURSION - 1) > EXCURSION_TOLERANCE:
-            raise MeasureError(f"event {index} reaches {excursion:.3f} V at the pin, not {ATT_STRESS_EXCURSION} V")
+        if abs(excursion / STRESS_EXCURSION - 1) > EXCURSION_TOLERANCE:
+            raise MeasureError(f"event {index} reaches {excursion:.3f} V at the pin, not {STRESS_EXCURSION} V")
+
+
+def simulated_devices(folder, instance):
+    """Transistors below the instance in the netlist that the run simulated, extracted cells included."""
+    text = (folder / "run.sp").read_text()
+    cells = folder / "cells.spice"
+    if cells.is_file():
+        text = cells.read_text() + "\n" + text
+    try:
+        return netlists.chip_devices(text, instance)
+    except netlists.NetlistError as error:
+        raise MeasureError(str(error)) from None
+
+
+def measure_overstress(folder):
+    devices = simulated_devices(folder, "xchip")
+    wave = load_wave(folder / "stress.txt")
+    check_stress_events(wave)
+    nodes = netlists.stressed(devices, netlists.STRESS_PATTERNS)
+    if not nodes:
+        raise MeasureError("no transistor has a terminal on att, b or a filter node")
+    worst, where = largest_stress(nodes, wave)
+    print(f"{len(nodes)} devices on att, b and the filter nodes; the largest stress is on {where}")
+    worst_any, where_any = largest_stress(devices, wave)
+    print(f"{len(devices)} devices of the macro; the largest stress is on {where_any}")
+    return {"vmax_v": worst, "vmax_any_v": worst_any}
+
+
+ATT_STRESS_NETS = (r"att", r"xatt\.b")
+
+
+def measure_att_stress(folder):
+    """Largest stress on the attenuator's own transistors with a terminal on ATT or B. Extraction renames
+    devices, so they are found by their nets in the netlist that the run simulated."""
+    devices = netlists.stressed(simulated_devices(folder, "xatt"), ATT_STRESS_NETS)
+    if not devices:
+        raise MeasureError("no transistor of xatt has a terminal on att or b")
+    wave = load_wave(folder / "stress.txt")
+    check_stress_events(wave)
     worst, where = largest_stress(devices, wave)
     print(f"{len(devices)} devices of the attenuator on att and b; the largest stress is on {where}")
     return {"vmax_v": worst}
