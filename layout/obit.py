@@ -38,10 +38,9 @@ ROWS = (
         unit(P, 1, 0.5, "idle", "trip", "vdda"),
         unit(P, 2, 0.5, "pass", "idle", "vdda"),
         unit(P, 2, 0.5, "set", "blk", "pass"),
-        unit(P, 2, 0.5, "held", "state", "vdda"),
-        unit(P, 2, 0.5, "inverse", "set", "held"),
-        unit(P, 1, 2, "hold", "rst", "vdda"),
-        unit(P, 1, 2, "state", "inverse", "hold"),
+        unit(P, 1, 0.5, "inverse", "state", "vdda"),
+        unit(P, 2, 2, "vdda", "inverse", "vdda"),
+        unit(P, 1, 0.5, "state", "inverse", "vdda"),
         unit(P, 1, 0.5, "drive", "state", "vdda"),
         unit(P, 4, 0.5, "out", "drive", "vdda"),
     ])]),
@@ -58,7 +57,8 @@ ROWS = (
         unit(N, 1, 0.5, "inverse", "set", "vss"),
         unit(N, 1, 0.5, "inverse", "state", "vss"),
         unit(N, 1, 0.5, "state", "inverse", "vss"),
-        unit(N, 1, 0.5, "state", "rst", "vss"),
+        unit(N, 2, 2, "vss", "state", "vss"),
+        unit(N, 2, 0.5, "state", "rst", "vss"),
         unit(N, 0.5, 0.5, "drive", "state", "vss"),
         unit(N, 2, 0.5, "out", "drive", "vss"),
     ])]),
@@ -114,7 +114,7 @@ FILTER = ("f", "d", 5.5)
 INTEGRATOR = ("trim", "vss", 12.0)
 
 # nets in the order they take the tracks nearest the devices, the filter and the fast comparator first
-FIRST = ("f", "d", "sense", "mirror", "trip", "idle", "set", "pass", "held", "inverse", "hold", "state", "drive",
+FIRST = ("f", "d", "sense", "mirror", "trip", "idle", "set", "pass", "inverse", "state", "drive",
          "out", "thcas", "fcas", "common", "copy", "stack", "cascode")
 LAST = ("vbn", "vbp", "vdda", "vss")
 

@@ -71,15 +71,16 @@ xsetp        set      blk      pass     vdda sg13_hv_pmos w=2u l=0.5u as=0.68p a
 xsettrip     set      trip     vss      vss  sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; small, the set gate drives only the latch
 xsetblk      set      blk      vss      vss  sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; small, the set gate drives only the latch
 * latch, inverse side
-xheld        held     state    vdda     vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; strong pull-up, so the latch powers up cleared
-xinversep    inverse  set      held     vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; in series with the held device
-xinversen    inverse  state    vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; half the pmos, for even edges
-xinverseset  inverse  set      vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; overrides the state side when set rises
+xheld        inverse  state    vdda     vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; the set device's size, so set wins at 2.5 times its current
+xinversecap  vdda     inverse  vdda     vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; 18 fF to vdda with inverse low and 8 fF with it high, lifts inverse with the supply so the latch powers up cleared
+xinversen    inverse  state    vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; holds inverse low while state is high
+xinverseset  inverse  set      vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; inverse falls in about 0.35 ns while the held device still pulls against it
 * latch, state side
-xhold        hold     rst      vdda     vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; weak pull-up, so the latch powers up cleared
-xstatep      state    inverse  hold     vdda sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; long, in series with the weak pull-up
-xstaterst    state    rst      vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; short, so the reset wins over the latch
-xstaten      state    inverse  vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; holds the state low while cleared
+* Neither pull-up is a series stack, since a stack's inner node floats and a fast gate edge drove it past the rails.
+xstatecap    vss      state    vss      vss  sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; 7 fF to vss with state low and 19 fF with it high, holds state down at power-up and against the kick of inverse's edge
+xstatep      state    inverse  vdda     vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; short, so state rises while inverse falls
+xstaterst    state    rst      vss      vss  sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; five times the state pmos's current, holds state near 0.1 V so reset dominates
+xstaten      state    inverse  vss      vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; holds state low while inverse is high
 * output
 xdrivep      drive    state    vdda     vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; small, drives only the output stage
 xdriven      drive    state    vss      vss  sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; small, drives only the output stage
@@ -109,15 +110,13 @@ cwirecommon    common    vss      9.4f
 cwirethcas     thcas     vss      5.1f
 cwirefcas      fcas      vss      5.6f
 cwiremirror    mirror    vss      9.2f
-cwiresense     sense     vss      4.7f
-cwiretrip      trip      vss      4.1f
-cwirepass      pass      vss      1.8f
-cwireset       set       vss      4.7f
-cwireheld      held      vss      2.0f
-cwireinverse   inverse   vss      5.4f
-cwirehold      hold      vss      1.5f
-cwirestate     state     vss      8.6f
-cwiredrive     drive     vss      3.6f
+cwiresense     sense     vss      4.6f
+cwiretrip      trip      vss      3.9f
+cwirepass      pass      vss      1.9f
+cwireset       set       vss      3.2f
+cwireinverse   inverse   vss      6.0f
+cwirestate     state     vss      9.9f
+cwiredrive     drive     vss      3.8f
 * quietbias has no twin in obit and keeps its estimate, small beside its 1.2 pF
 cwirequietbias quietbias vss      2.0f
 * the well entries stand for the n-wells of the pairs, the servo's on the buffer's tail
