@@ -623,3 +623,33 @@ Undershoot bit 2 after the level sense's change
    was lowered from 126.9 to 120.8 mV at tt by moving 1.9 um from the ladder's second segment to its third,
    which leaves the other taps in place. The trip bench then read bit 2 at 0.450 to 0.587 V over the three
    corners with four samples each (signoff sim on commit 746ff8c).
+
+Latch overstress in the bit cells
+   Once the overstress bench judged every transistor of the macro (commit a324409), it read 4.177 V at fast
+   against 3.6 V. Each bit's latch was a pair of NOR gates whose pull-ups were stacks of two pmos, with a 1 um
+   by 2 um pmos gated by RST and one gated by inverse on the state side. As a bit set, inverse fell in 0.2 ns,
+   and through that long pmos and the turning-off nmos it pulled state 0.35 V below VSS in obit and 0.20 V in
+   ubit, which the weak stack lifted only over 2 ns. As RST rose, the node between the state side's two pmos
+   floated, and the gate of the RST device lifted it 0.59 V above VDDA.
+
+   Two forms failed first in runs by hand of the latch with its trip inverter, set gate and output stage at
+   fast, driven by a 1 ns trip edge and a 0.4 ns RST edge (not kept). Both state-side pmos at w=0.5u and l=1u
+   left state 0.26 V below VSS, the node between them 0.33 V above VDDA, and inverse 0.21 V beyond either
+   rail. A set device and a set gate of half the strength slowed inverse but moved the kick to the set gate's
+   own nodes, 0.22 V below VSS. The latch is now ratioed, with one pmos pull-up on each side and no stack. The
+   set device and the reset device beat them at about 2.5 and 5 times the current, so reset still dominates,
+   and a MOS capacitor from state to VSS and one from inverse to VDDA set the power-up state. In the same runs
+   by hand state and inverse stay within 0.06 V of the rails at fast. The latch sets on a 0.2 ns trip pulse,
+   where the stacked one needed 0.8 to 1.0 ns, and since its pull-ups are no longer weak it sets about 1.3 ns
+   sooner.
+
+   The overstress bench at fast then read 3.761 V, and the bit cells 3.671 V at most (signoff sim on commit
+   e432795). Every device still above 3.6 V has a terminal on a logic gate's output, on one of the
+   attenuator's switch gates or on the bias block's start node. A static gate's output passes the rail that it
+   rests on while an input edge turns off the device that holds it there, by 0.16 V in ctrl's range-edge
+   gates, 0.09 V in its reset driver and 0.01 to 0.08 V in the bit cells' set gates, latches and output
+   stages. ATT's events push the switch's gates 0.02 V below VSS and 0.008 V above VDDA, and the bias block's
+   start node dips 2 mV below VSS, while VDDA itself rests at 3.5992 V. Resizing the gates moves such
+   overshoot from node to node, as the latch's first forms did, and does not remove it. The logic would have
+   to run between rails set inside VDDA and VSS by more than it, and the attenuator's gate rails would have to
+   move further in. Neither is built, so the row stays in signoff/pending.

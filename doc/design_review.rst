@@ -332,3 +332,18 @@ Runs of the power-on hold with mismatch at ss, 3.0 V and 125 C added one case.
      - serious
      - The supply sense sets its own current through rppd, and neither sense has a core-current drop.
      - rows of signoff/poweron.toml
+
+The overstress bench, once it judged every transistor of the macro, added one case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Each latch drove state 0.35 V below VSS on set and a stack node 0.59 V above VDDA on reset.
+     - minor
+     - A ratioed latch, one pmos pull-up a side, no stack.
+     - overstress_any, open in signoff/pending for the logic's overshoot
