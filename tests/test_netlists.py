@@ -67,3 +67,12 @@ def test_garbled_netlists_fail(text):
 def test_committed_probe_is_current():
     committed = (ROOT / "benches" / "lib" / "overstress_probe.sp").read_text()
     assert committed == netlists.probe_include(netlists.project_text(ROOT)), "run make stimuli"
+
+
+def test_probe_writes_every_terminal_of_every_transistor():
+    devices = netlists.chip_devices(netlists.project_text(ROOT))
+    probe = (ROOT / "benches" / "lib" / "overstress_probe.sp").read_text().lower().splitlines()
+    written = set(next(line for line in probe if line.startswith("wrdata stress.txt")).split())
+    missing = {n for d in devices for n in d.nets if n != netlists.GROUND and f"v({n})" not in written}
+    assert not missing
+    assert any(".xunder0.state" in n for d in devices for n in d.nets)

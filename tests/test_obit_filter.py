@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import stimuli  # noqa: E402
+import waves  # noqa: E402
 
 RESTING = 1.65
 
@@ -27,10 +28,7 @@ def write_wave(folder, bench, gains, delay=0.0, drop=(), peak=0.2):
             inside = (local >= 0) & (local < stimuli.PERIOD)
             values[inside] += scale * amplitude * np.sin(omega * local[inside]) * np.exp(-local[inside] / stimuli.RING_DECAY)
     columns = {"v(rail)": np.full_like(time, 3.3), "v(vdda)": np.full_like(time, 3.3), "v(att)": att, "v(xover0.f)": f}
-    names = [n for n in columns if n not in drop]
-    rows = np.column_stack([time] + [columns[n] for n in names])
-    lines = [" time " + " ".join(names)] + [" " + " ".join(f"{v:.9g}" for v in row) for row in rows]
-    (folder / "wave.txt").write_text("\n".join(lines) + "\n")
+    waves.write_wave(folder / "wave.txt", time, columns, drop)
     return folder
 
 

@@ -1,15 +1,13 @@
-import math
 import shutil
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
-import stimuli  # noqa: E402
+import waves  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 RESTING = {"v(att)": 1.6, "v(vdda)": 3.3, "v(xchip.xover0.mid)": 0.4, "v(xchip.xover0.f)": 1.6,
@@ -17,27 +15,9 @@ RESTING = {"v(att)": 1.6, "v(vdda)": 3.3, "v(xchip.xover0.mid)": 0.4, "v(xchip.x
 
 
 def overstress_folder(folder, scale=1.0, bumps=(), drop=()):
-    """A run folder with the small chip of stress_netlist.sp, whose rail rings with the overstress bench's
-    events times scale, and whose nets rest except for the given (net, volts, time) bumps."""
+    """A run folder with the small chip of stress_netlist.sp and the overstress bench's wave."""
     shutil.copy(CASES / "stress_netlist.sp", folder / "run.sp")
-    bench = stimuli.bench("overstress")
-    time = np.arange(0, bench.stop, 0.5e-9)
-    omega = 2 * math.pi * stimuli.RING_HZ
-    wave = {"v(rail)": np.full_like(time, 3.3)}
-    for index, slot in measure.ring_slots(bench):
-        local = time - bench.start(index)
-        inside = (local >= 0) & (local < stimuli.PERIOD)
-        amplitude = scale * slot.excursion / stimuli.PEAK_FACTOR
-        wave["v(rail)"][inside] += amplitude * np.sin(omega * local[inside]) * np.exp(-local[inside] / stimuli.RING_DECAY)
-    for net, value in RESTING.items():
-        wave[net] = np.full_like(time, value)
-    for net, value, when in bumps:
-        wave[net][np.argmin(abs(time - when))] = value
-    names = [n for n in wave if n not in drop]
-    rows = np.column_stack([time] + [wave[n] for n in names])
-    lines = [" time " + " ".join(names)] + [" " + " ".join(f"{v:.9g}" for v in row) for row in rows]
-    (folder / "stress.txt").write_text("\n".join(lines) + "\n")
-    return folder
+    return waves.write_stress(folder, RESTING, scale, bumps, drop)
 
 
 def test_resting_figures(tmp_path):
