@@ -127,7 +127,7 @@ the attenuator's ratio changes, so the coarse trips are twice the fine trips.
      - 2.0 V
      - 309.5 and 293.1 mV
 
-The DC thresholds are those that the model bench printed at tt in the CI run of commit a0ac516, from block
+The DC thresholds are those that the model bench printed at tt in the CI run of commit 98c805c, from block
 runs on the schematic of bias and the undershoot bit and the extracted overshoot bit. They
 lie well below the first peak that a nominal trip puts on ATT, because the comparator must integrate its
 overdrive over the lobe before the latch sets, and the ladder taps are placed for that.
@@ -148,8 +148,8 @@ of the bits). A search and a rising train of every grid event can therefore set 
 apart where a grid event lies within that 1 percent of the bit's threshold.
 
 The spread of the fine undershoot trips at the fast corner was recorded with sixteen mismatch samples
-(`make record-spread` on the netlists and trip bench of commit a0ac516, with the schematic of bias, ctrl
-and the undershoot bit and the extracted att and obit). Bit 1 lies 3.0 sigma above its 0.1875 V limit.
+(`make record-spread` on the netlists and trip bench of commit 98c805c, with the schematic of bias, ctrl
+and the undershoot bit and the extracted att and obit). Bit 1 lies 2.9 sigma above its 0.1875 V limit.
 
 .. list-table::
    :header-rows: 1
@@ -161,15 +161,15 @@ and the undershoot bit and the extracted att and obit). Bit 1 lies 3.0 sigma abo
      - UNDER[2]
      - UNDER[3]
    * - mean
-     - 0.2313 V
+     - 0.2305 V
      - 0.4571 V
-     - 0.7433 V
-     - 0.9875 V
+     - 0.7417 V
+     - 0.9837 V
    * - sigma
-     - 14.5 mV
-     - 18.2 mV
-     - 12.6 mV
+     - 14.8 mV
      - 18.1 mV
+     - 14.5 mV
+     - 18.6 mV
 
 The sigmas include the grid's quantization, since each sample's trip lies on a 3 percent step.
 
@@ -177,14 +177,14 @@ The sigmas include the grid's quantization, since each sample's trip lies on a 3
    :width: 100%
 
    Bits set against excursion in both ranges, from the events of the four trip searches of the CI run of
-   commit a0ac516, four mismatch samples at each corner, on the whole circuit. The searches run only the
+   commit 98c805c, four mismatch samples at each corner, on the whole circuit. The searches run only the
    events near each trip, so each step is drawn at its search's bracket. The grey boxes are the limits of
    each bit's trip, and a cross marks a code that is not a thermometer code.
 
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run of commit a0ac516. In the whole circuit the attenuator
+Every figure in this section comes from the CI run of commit 98c805c. In the whole circuit the attenuator
 and the overshoot bits are simulated from their extracted layouts, and bias, ctrl and the undershoot bits
 from their schematics with junction areas and wire loads, the undershoot bit's taken node by node from
 the overshoot bit's extraction. The sign-off table calls these
@@ -201,13 +201,13 @@ from BLK in the function bench's waveforms.
 
    Response of the mirror filter of bit 1 of each polarity from ATT to its filtered node at each corner,
    and the overshoot filter's first peak against ATT's, from the filter bench of the CI run of commit
-   a0ac516 on the whole circuit. The grey line marks 20 MHz.
+   98c805c on the whole circuit. The grey line marks 20 MHz.
 
 .. figure:: latched_event.png
    :width: 80%
 
    A fine-range overshoot event of 1.3 times bit 4's nominal trip at tt, from the latency bench of the CI
-   run of commit a0ac516 on the whole circuit. The blue line marks the first peak at RAIL and the red line
+   run of commit 98c805c on the whole circuit. The blue line marks the first peak at RAIL and the red line
    OVER[3]'s rise. RST clears the code at the end of the slot.
 
 .. figure:: trip_frequency.png
@@ -255,7 +255,7 @@ and its load are common-centroid, the mirror diode and its copies are interdigit
 is common-centroid. The project's rule script measures the latch-up tie distance (LU.b) and the
 wide-metal spacing rules on both layouts.
 
-The sizes are the bounding boxes of the layouts that the CI run of commit a0ac516 drew.
+The sizes are the bounding boxes of the layouts that the CI run of commit 98c805c drew.
 
 .. list-table::
    :header-rows: 1
@@ -271,8 +271,8 @@ The sizes are the bounding boxes of the layouts that the CI run of commit a0ac51
      - 23,867 um2
    * - overshoot bit (obit)
      - 98.7 um
-     - 103.8 um
-     - 10,241 um2
+     - 102.4 um
+     - 10,103 um2
 
 The bias block, the control block and the undershoot bit are not drawn, so the macro has no floorplan
 and no total area yet.
@@ -361,12 +361,14 @@ These items stand in signoff/pending.
    * - Item
      - Reason
    * - overstress of every transistor
-     - The overstress bench reads only the transistors with a terminal on ATT, B or a filter node, so the
-       largest voltage across any transistor of the macro is not measured yet.
+     - The largest voltage across any transistor of the macro is 3.761 V at fast against 3.6 V. Logic gates
+       in ctrl and the bit cells pass the rail that they rest on by up to 0.16 V while an input edge turns
+       off the device that holds them, and ATT's events push the attenuator's switch gates 0.02 V past VSS.
+       Logic between rails set inside VDDA and VSS would remove it and is not built.
    * - ubit layout
      - The undershoot bit is not drawn, so its own filter-loss row has no configuration.
    * - CPU time
-     - The CI run of commit a0ac516 took 368 CPU-minutes against a budget of 230, so CI would not fit
+     - The CI run of commit 98c805c took 431 CPU-minutes against a budget of 230, so CI would not fit
        120 minutes on a 2-core machine. doc/cpu.rst gives each bench's share, and the levers that would
        cut an event's cost changed a code and are refused.
    * - trip method

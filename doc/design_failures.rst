@@ -653,3 +653,10 @@ Latch overstress in the bit cells
    overshoot from node to node, as the latch's first forms did, and does not remove it. The logic would have
    to run between rails set inside VDDA and VSS by more than it, and the attenuator's gate rails would have to
    move further in. Neither is built, so the row stays in signoff/pending.
+
+   The extraction of the redrawn obit lists its devices in a new order, so the overshoot bits took new
+   mismatch draws. In the CI run of commit 98c805c the fine and coarse overshoot bit 1 read one 3 percent step
+   higher at their worst than in that of commit a0ac516, at 0.2921 and 0.5671 V, inside their limits. The
+   undershoot bits kept their draws, so the latch and the new wire loads alone moved two of their readings one
+   step lower, fine bit 1 in a fast sample and coarse bit 4 in slow sample 1, and the others by under 0.1
+   percent.

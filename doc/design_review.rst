@@ -255,7 +255,7 @@ netlists, the extracted obit and the model bench.
        percent. After tap 2 was lowered by 4.8 percent, every four-sample mean at typical lies within 3
        percent of nominal in the CI run of commit a0ac516.
      - trip rows; `make record-spread` (16 samples of the fine undershoot trips at fast), whose mean and
-       sigma are in the datasheet (bit 1 3.0 sigma above its limit)
+       sigma are in the datasheet
    * - ubit carried 1 to 2 fF of estimated wiring on nodes where the extracted obit has 4 to 9 fF, so the
        undershoot code was judged with loads that the drawn bit does not have.
      - serious
@@ -292,8 +292,7 @@ netlists, the extracted obit and the model bench.
      - The search cuts a trip bench from about 45 events to 8 to 16, starting each bit at its trip at the
        run's corner, quiet slots after a range change no longer clear, the model bench's transistor runs
        use the same search, and the ladder fault fails a bench of seconds.
-     - the CPU table in doc/cpu.rst: 368 CPU-minutes and 61 minutes on 8 cores in the CI run of commit
-       a0ac516, so the budget is still missed and stays open in signoff/pending
+     - the CPU table in doc/cpu.rst, whose CI run still misses the budget, open in signoff/pending
 
 The disagreement between the search and the full train was then worked through by hand on a copy of a
 slow run folder, with fixed tables of events and the bits' internal nodes saved (doc/design_failures.rst,

@@ -30,7 +30,7 @@ characteristics over the corners, and model/ledgewatch.va is the macro's behavio
 ## Results
 
 The tables are spec/table.md of the four configurations in one run of `.ci/run` in a clean clone of commit
-a0ac516 with an empty HOME, which took 61 minutes on 8 cores and 368 CPU-minutes (doc/cpu.rst). In the
+98c805c with an empty HOME, which took 69 minutes on 8 cores and 431 CPU-minutes (doc/cpu.rst). In the
 whole circuit the attenuator and the overshoot bits are simulated from their extracted layouts and bias,
 ctrl and ubit from their schematics with junction areas and wire loads (ubit's taken from obit's
 extraction). The sign-off tool labels every row of the whole circuit "on the schematic", so there that
@@ -39,64 +39,65 @@ is the smallest excursion on the specification's 3 percent grid that sets its bi
 every event. The verdict of that run is SIGNOFF OPEN for the whole circuit, whose one open row is
 overstress_any, and SIGNOFF PASS for the other three configurations.
 
-signoff/pending holds four items. overstress_any is not measured yet, since the overstress bench reads only
-the transistors with a terminal on ATT, B or a filter node, and ubit has no configuration of its own yet.
-Two items are the project's own: CI's CPU time and the
-agreement of the trip search with the full rising train. A bit's trip depends on the events of the last few
-microseconds by up to about 1 percent (runs by hand on a copy of a slow trip run, schematic of bias, ctrl and
-ubit with the extracted att and obit, in doc/design_failures.rst under Event memory of the bits), so the
-search can read a trip one grid step from the full train where a grid event lies that close to the
-threshold. Four of the six stretch rows miss at slow sample 1, whose trips are the highest.
+signoff/pending holds four items. overstress_any reads 3.761 V at fast, where logic gates in ctrl and the bit
+cells pass the rail that they rest on as their inputs switch (doc/design_failures.rst, Latch overstress in the
+bit cells), and ubit has no configuration of its own yet. Two items are the project's own: CI's CPU time and
+the agreement of the trip search with the full rising train. A bit's trip depends on the events of the last
+few microseconds by up to about 1 percent (runs by hand on a copy of a slow trip run, schematic of bias, ctrl
+and ubit with the extracted att and obit, in doc/design_failures.rst under Event memory of the bits), so the
+search can read a trip one grid step from the full train where a grid event lies that close to the threshold.
+Four of the six stretch rows miss, three at slow sample 1, whose undershoot trips are the highest, and one at
+slow sample 4.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| fine range, overshoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 | 0.28359 | V | slow sample 4 | 0.23744 | 0.28359 | met on the schematic |
-| fine range, overshoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 | 0.5537 | V | slow sample 1 | 0.49186 | 0.5537 | met on the schematic |
-| fine range, overshoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 | 0.78287 | V | slow sample 4 | 0.73798 | 0.78287 | met on the schematic |
-| fine range, overshoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0439 | V | slow sample 1 | 0.98379 | 1.0439 | met on the schematic |
-| fine range, undershoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 | 0.2836 | V | slow sample 1 | 0.2235 | 0.2836 | met on the schematic |
-| fine range, undershoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 | 0.58735 | V | slow sample 1 | 0.45019 | 0.58735 | met on the schematic |
-| fine range, undershoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 | 0.85535 | V | slow sample 1 | 0.73791 | 0.85535 | met on the schematic |
-| fine range, undershoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.1068 | V | slow sample 1 | 0.95514 | 1.1068 | met on the schematic |
-| coarse range, overshoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 | 0.55079 | V | slow sample 4 | 0.46069 | 0.55079 | met on the schematic |
-| coarse range, overshoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0753 | V | slow sample 1 | 0.95524 | 1.0753 | met on the schematic |
-| coarse range, overshoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 | 1.4735 | V | slow sample 2 | 1.4735 | 1.5203 | met on the schematic |
-| coarse range, overshoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 | 1.9103 | V | tt sample 2 | 1.9103 | 2.0271 | met on the schematic |
-| coarse range, undershoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 | 0.56731 | V | slow sample 1 | 0.44776 | 0.56731 | met on the schematic |
-| coarse range, undershoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.1406 | V | slow sample 1 | 0.92626 | 1.1406 | met on the schematic |
-| coarse range, undershoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 | 1.6612 | V | slow sample 1 | 1.4756 | 1.6612 | met on the schematic |
-| coarse range, undershoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 | 2.1503 | V | slow sample 1 | 1.9097 | 2.1503 | met on the schematic |
-| fine range, overshoot bit 2 within 10 percent | at least 0.45, at most 0.55 | 0.5537 | V | slow sample 1 | 0.49186 | 0.5537 | missed on the schematic (stretch) |
-| fine range, overshoot bit 3 within 10 percent | at least 0.675, at most 0.825 | 0.78287 | V | slow sample 4 | 0.73798 | 0.78287 | met on the schematic (stretch) |
-| fine range, overshoot bit 4 within 10 percent | at least 0.9, at most 1.1 | 1.0439 | V | slow sample 1 | 0.98379 | 1.0439 | met on the schematic (stretch) |
-| fine range, undershoot bit 2 within 10 percent | at least 0.45, at most 0.55 | 0.58735 | V | slow sample 1 | 0.45019 | 0.58735 | missed on the schematic (stretch) |
-| fine range, undershoot bit 3 within 10 percent | at least 0.675, at most 0.825 | 0.85535 | V | slow sample 1 | 0.73791 | 0.85535 | missed on the schematic (stretch) |
-| fine range, undershoot bit 4 within 10 percent | at least 0.9, at most 1.1 | 1.1068 | V | slow sample 1 | 0.95514 | 1.1068 | missed on the schematic (stretch) |
-| latch time after the first peak, latest bit, events of 1.3 times each nominal trip in both ranges | at least -30, at most 30 | 10.713 | ns | slow | 6.7797 | 10.713 | met on the schematic |
+| fine range, overshoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 | 0.29207 | V | slow sample 2 | 0.252 | 0.29207 | met on the schematic |
+| fine range, overshoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 | 0.55353 | V | slow sample 4 | 0.49192 | 0.55353 | met on the schematic |
+| fine range, overshoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 | 0.7829 | V | slow sample 1 | 0.73792 | 0.7829 | met on the schematic |
+| fine range, overshoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0438 | V | slow sample 4 | 0.98344 | 1.0438 | met on the schematic |
+| fine range, undershoot bit 1: first-peak excursion that sets it, nominal 0.25 V | at least 0.1875, at most 0.3125 | 0.2836 | V | slow sample 1 | 0.21737 | 0.2836 | met on the schematic |
+| fine range, undershoot bit 2: first-peak excursion that sets it, nominal 0.5 V | at least 0.4, at most 0.6 | 0.58747 | V | slow sample 1 | 0.45021 | 0.58747 | met on the schematic |
+| fine range, undershoot bit 3: first-peak excursion that sets it, nominal 0.75 V | at least 0.6, at most 0.9 | 0.85549 | V | slow sample 1 | 0.73783 | 0.85549 | met on the schematic |
+| fine range, undershoot bit 4: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.1073 | V | slow sample 1 | 0.95419 | 1.1073 | met on the schematic |
+| coarse range, overshoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 | 0.56709 | V | slow sample 2 | 0.48934 | 0.56709 | met on the schematic |
+| coarse range, overshoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.0751 | V | slow sample 4 | 0.98367 | 1.0751 | met on the schematic |
+| coarse range, overshoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 | 1.4329 | V | slow sample 2 | 1.4329 | 1.5203 | met on the schematic |
+| coarse range, overshoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 | 1.9672 | V | fast sample 3 | 1.9672 | 2.0268 | met on the schematic |
+| coarse range, undershoot bit 1: first-peak excursion that sets it, nominal 0.5 V | at least 0.375, at most 0.625 | 0.5673 | V | slow sample 1 | 0.44773 | 0.5673 | met on the schematic |
+| coarse range, undershoot bit 2: first-peak excursion that sets it, nominal 1 V | at least 0.8, at most 1.2 | 1.1408 | V | slow sample 1 | 0.92619 | 1.1408 | met on the schematic |
+| coarse range, undershoot bit 3: first-peak excursion that sets it, nominal 1.5 V | at least 1.2, at most 1.8 | 1.6611 | V | slow sample 1 | 1.4759 | 1.6611 | met on the schematic |
+| coarse range, undershoot bit 4: first-peak excursion that sets it, nominal 2 V | at least 1.6, at most 2.4 | 1.9101 | V | fast sample 2 | 1.9101 | 2.0875 | met on the schematic |
+| fine range, overshoot bit 2 within 10 percent | at least 0.45, at most 0.55 | 0.55353 | V | slow sample 4 | 0.49192 | 0.55353 | missed on the schematic (stretch) |
+| fine range, overshoot bit 3 within 10 percent | at least 0.675, at most 0.825 | 0.7829 | V | slow sample 1 | 0.73792 | 0.7829 | met on the schematic (stretch) |
+| fine range, overshoot bit 4 within 10 percent | at least 0.9, at most 1.1 | 1.0438 | V | slow sample 4 | 0.98344 | 1.0438 | met on the schematic (stretch) |
+| fine range, undershoot bit 2 within 10 percent | at least 0.45, at most 0.55 | 0.58747 | V | slow sample 1 | 0.45021 | 0.58747 | missed on the schematic (stretch) |
+| fine range, undershoot bit 3 within 10 percent | at least 0.675, at most 0.825 | 0.85549 | V | slow sample 1 | 0.73783 | 0.85549 | missed on the schematic (stretch) |
+| fine range, undershoot bit 4 within 10 percent | at least 0.9, at most 1.1 | 1.1073 | V | slow sample 1 | 0.95419 | 1.1073 | missed on the schematic (stretch) |
+| latch time after the first peak, latest bit, events of 1.3 times each nominal trip in both ranges | at least -30, at most 30 | 9.0572 | ns | slow | 5.0514 | 9.0572 | met on the schematic |
 | bits set by 100 mV (amplitude) of 1 MHz ripple on the rail, both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | bits set by a 10 us joint ramp of VDDA and the rail with CLR released | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | leading-polarity bits set by 1.3 V events of each polarity after the power-up ramp | at least 8, at most 8 | 8 |  | tt | 8 | 8 | met on the schematic |
 | bits at or above bit k set by one 0.5 ns spike of 1.5 times bit k's nominal trip | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | codes that are not thermometer codes, 16 amplitude steps per polarity and range | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| largest voltage between two terminals of any transistor on ATT, the range switch node or a filter node, 2.5 V excursions of either polarity in both ranges | at most 3.6 | 3.521 | V | fast | 2.9853 | 3.521 | met on the schematic |
-| largest voltage between two terminals of any transistor of the macro, 2.5 V excursions of either polarity in both ranges | at most 3.6 |  | V |  |  |  | not measured |
-| loss of the 20 MHz peak through the mirror filter | at most 3 | 1.1897 | % | fast | 0.89676 | 1.1897 | met on the schematic |
+| largest voltage between two terminals of any transistor on ATT, the range switch node or a filter node, 2.5 V excursions of either polarity in both ranges | at most 3.6 | 3.5213 | V | fast | 2.9853 | 3.5213 | met on the schematic |
+| largest voltage between two terminals of any transistor of the macro, 2.5 V excursions of either polarity in both ranges | at most 3.6 | 3.7614 | V | fast | 3.1879 | 3.7614 | missed on the schematic |
+| loss of the 20 MHz peak through the mirror filter | at most 3 | 1.2091 | % | fast | 0.92451 | 1.2091 | met on the schematic |
 | phase margin of the reference loop | at least 45 | 80.238 | deg | fast | 80.238 | 83.513 | met on the schematic |
-| phase margin of the overshoot mirror filter | at least 45 | 79.043 | deg | fast | 79.043 | 80.764 | met on the schematic |
-| phase margin of the undershoot mirror filter | at least 45 | 74.623 | deg | fast | 74.623 | 78.104 | met on the schematic |
-| phase margin of the overshoot filter's offset servo | at least 45 | 80.816 | deg | fast | 80.816 | 81.168 | met on the schematic |
-| phase margin of the undershoot filter's offset servo | at least 45 | 78.531 | deg | fast | 78.531 | 83.967 | met on the schematic |
+| phase margin of the overshoot mirror filter | at least 45 | 79.041 | deg | fast | 79.041 | 80.764 | met on the schematic |
+| phase margin of the undershoot mirror filter | at least 45 | 74.623 | deg | fast | 74.623 | 78.105 | met on the schematic |
+| phase margin of the overshoot filter's offset servo | at least 45 | 80.817 | deg | fast | 80.817 | 81.169 | met on the schematic |
+| phase margin of the undershoot filter's offset servo | at least 45 | 78.532 | deg | fast | 78.532 | 83.968 | met on the schematic |
 | VDDA current, idle, from a transient | at most 0.8 | 0.60561 | mA | tt | 0.60561 | 0.60561 | met on the schematic |
 | wrong code bits over a fixed event sequence in both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | wrong code bits over a fixed event sequence in both ranges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| largest difference between the model's and the transistors' fine-range trip points | at most 10 | 6.2161 | % | slow | 4.0051 | 6.2161 | met on the schematic |
-| the model's fine overshoot bit 1 trip, with parameters from block runs at the corner | at least 0.1875, at most 0.3125 | 0.26329 | V | slow | 0.24423 | 0.26329 | met on the schematic |
-| the model's fine overshoot bit 2 trip, with parameters from block runs at the corner | at least 0.4, at most 0.6 | 0.52625 | V | slow | 0.51087 | 0.52625 | met on the schematic |
-| the model's fine overshoot bit 3 trip, with parameters from block runs at the corner | at least 0.6, at most 0.9 | 0.77378 | V | slow | 0.76255 | 0.77378 | met on the schematic |
-| the model's fine overshoot bit 4 trip, with parameters from block runs at the corner | at least 0.8, at most 1.2 | 1.0267 | V | fast | 1.0063 | 1.0267 | met on the schematic |
-| the model's fine undershoot bit 1 trip, with parameters from block runs at the corner | at least 0.1875, at most 0.3125 | 0.2267 | V | fast | 0.2267 | 0.2659 | met on the schematic |
-| the model's fine undershoot bit 2 trip, with parameters from block runs at the corner | at least 0.4, at most 0.6 | 0.45781 | V | fast | 0.45781 | 0.50081 | met on the schematic |
-| the model's fine undershoot bit 3 trip, with parameters from block runs at the corner | at least 0.6, at most 0.9 | 0.77404 | V | slow | 0.74007 | 0.77404 | met on the schematic |
+| largest difference between the model's and the transistors' fine-range trip points | at most 10 | 6.5785 | % | slow | 4.4068 | 6.5785 | met on the schematic |
+| the model's fine overshoot bit 1 trip, with parameters from block runs at the corner | at least 0.1875, at most 0.3125 | 0.26068 | V | slow | 0.24301 | 0.26068 | met on the schematic |
+| the model's fine overshoot bit 2 trip, with parameters from block runs at the corner | at least 0.4, at most 0.6 | 0.52363 | V | slow | 0.51074 | 0.52363 | met on the schematic |
+| the model's fine overshoot bit 3 trip, with parameters from block runs at the corner | at least 0.6, at most 0.9 | 0.77379 | V | slow | 0.76254 | 0.77379 | met on the schematic |
+| the model's fine overshoot bit 4 trip, with parameters from block runs at the corner | at least 0.8, at most 1.2 | 1.0216 | V | fast | 1.0013 | 1.0216 | met on the schematic |
+| the model's fine undershoot bit 1 trip, with parameters from block runs at the corner | at least 0.1875, at most 0.3125 | 0.2267 | V | fast | 0.2267 | 0.26461 | met on the schematic |
+| the model's fine undershoot bit 2 trip, with parameters from block runs at the corner | at least 0.4, at most 0.6 | 0.45781 | V | fast | 0.45781 | 0.49831 | met on the schematic |
+| the model's fine undershoot bit 3 trip, with parameters from block runs at the corner | at least 0.6, at most 0.9 | 0.77404 | V | slow | 0.74005 | 0.77404 | met on the schematic |
 | the model's fine undershoot bit 4 trip, with parameters from block runs at the corner | at least 0.8, at most 1.2 | 1.0117 | V | slow | 0.99136 | 1.0117 | met on the schematic |
 | departure of the overshoot bit 1 tap from vmid, which sets the model's threshold for that bit | at least 41.8, at most 69.6 | 55.618 | mV | slow | 55.618 | 55.764 | met on the schematic |
 | departure of the overshoot bit 2 tap from vmid, which sets the model's threshold for that bit | at least 112.4, at most 168.5 | 140.23 | mV | slow | 140.23 | 140.59 | met on the schematic |
@@ -117,7 +118,7 @@ The drawn overshoot bit (signoff/obit.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| loss of the 20 MHz first peak through the mirror filter of the drawn overshoot bit | at most 3 | 1.2753 | % | fast | 1.0149 | 1.2753 | met |
+| loss of the 20 MHz first peak through the mirror filter of the drawn overshoot bit | at most 3 | 1.2927 | % | fast | 1.0436 | 1.2927 | met |
 
 The power-on hold (signoff/poweron.toml), whose levels are DC sweeps of the whole circuit:
 
