@@ -361,10 +361,10 @@ These items stand in signoff/pending.
    * - Item
      - Reason
    * - overstress of every transistor
-     - The largest voltage across any transistor of the macro is 3.761 V at fast against 3.6 V. Logic gates
-       in ctrl and the bit cells pass the rail that they rest on by up to 0.16 V while an input edge turns
-       off the device that holds them, and ATT's events push the attenuator's switch gates 0.02 V past VSS.
-       Logic between rails set inside VDDA and VSS would remove it and is not built.
+     - The largest voltage across any transistor of the macro exceeds 3.6 V at fast. Logic gates in ctrl
+       and the bit cells pass the rail that they rest on by up to 0.16 V while an input edge turns off the
+       device that holds them, and ATT's events push the attenuator's switch gates 0.02 V past VSS. Logic
+       between rails set inside VDDA and VSS would remove it and is not built.
    * - ubit layout
      - The undershoot bit is not drawn, so its own filter-loss row has no configuration.
    * - CPU time

@@ -39,12 +39,12 @@ is the smallest excursion on the specification's 3 percent grid that sets its bi
 every event. The verdict of that run is SIGNOFF OPEN for the whole circuit, whose one open row is
 overstress_any, and SIGNOFF PASS for the other three configurations.
 
-signoff/pending holds four items. overstress_any reads 3.761 V at fast, where logic gates in ctrl and the bit
-cells pass the rail that they rest on as their inputs switch (doc/design_failures.rst, Latch overstress in the
-bit cells), and ubit has no configuration of its own yet. Two items are the project's own: CI's CPU time and
-the agreement of the trip search with the full rising train. A bit's trip depends on the events of the last
-few microseconds by up to about 1 percent (runs by hand on a copy of a slow trip run, schematic of bias, ctrl
-and ubit with the extracted att and obit, in doc/design_failures.rst under Event memory of the bits), so the
+signoff/pending holds four items. overstress_any misses at fast, where logic gates in ctrl and the bit cells
+pass the rail that they rest on as their inputs switch (doc/design_failures.rst, Latch overstress in the bit
+cells), and ubit has no configuration of its own yet. Two items are the project's own: CI's CPU time and the
+agreement of the trip search with the full rising train. A bit's trip depends on the events of the last few
+microseconds by up to about 1 percent (runs by hand on a copy of a slow trip run, schematic of bias, ctrl and
+ubit with the extracted att and obit, in doc/design_failures.rst under Event memory of the bits), so the
 search can read a trip one grid step from the full train where a grid event lies that close to the threshold.
 Four of the six stretch rows miss, three at slow sample 1, whose undershoot trips are the highest, and one at
 slow sample 4.
