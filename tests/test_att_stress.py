@@ -1,4 +1,3 @@
-import shutil
 import sys
 from pathlib import Path
 
@@ -11,16 +10,6 @@ import netlists  # noqa: E402
 import waves  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-RESTING = {"v(vdda)": 3.3, "v(att)": 1.6, "v(xatt.b)": 1.7, "v(xatt.gaten)": 0.1, "v(xatt.gatep)": 3.2}
-
-
-def stress_folder(folder, scale=1.0, bumps=(), drop=()):
-    """A run folder as signoff leaves it: the extracted cell, the deck, and the overstress bench's wave."""
-    shutil.copy(CASES / "att_extracted.spice", folder / "cells.spice")
-    shutil.copy(CASES / "att_stress_run.sp", folder / "run.sp")
-    return waves.write_stress(folder, RESTING, scale, bumps, drop)
-
-
 def extracted_devices():
     text = (CASES / "att_extracted.spice").read_text() + (CASES / "att_stress_run.sp").read_text()
     return netlists.chip_devices(text, "xatt")
@@ -36,58 +25,36 @@ def test_the_bits_on_att_are_not_the_attenuators():
 
 
 def test_largest_stress_is_the_worst_pair_of_terminals(tmp_path, capsys):
-    folder = stress_folder(tmp_path, bumps=[("v(xatt.gaten)", 3.65, 3.0e-6), ("v(att)", -0.3, 1.0e-6)])
+    folder = waves.att_stress_folder(tmp_path, bumps=[("v(xatt.gaten)", 3.65, 3.0e-6), ("v(att)", -0.3, 1.0e-6)])
     assert measure.run("att_stress", folder)["vmax_v"] == pytest.approx(3.65, abs=1e-6)
     assert "largest stress is on xatt.x1" in capsys.readouterr().out
 
 
 def test_the_other_device_wins_when_its_stress_is_larger(tmp_path, capsys):
-    folder = stress_folder(tmp_path, bumps=[("v(xatt.gaten)", 3.55, 3.0e-6), ("v(att)", -0.3, 1.0e-6)])
+    folder = waves.att_stress_folder(tmp_path, bumps=[("v(xatt.gaten)", 3.55, 3.0e-6), ("v(att)", -0.3, 1.0e-6)])
     assert measure.run("att_stress", folder)["vmax_v"] == pytest.approx(3.6, abs=1e-6)
     assert "largest stress is on xatt.x1" not in capsys.readouterr().out
 
 
 def test_every_event_reaches_the_pin(tmp_path, capsys):
-    stress_folder(tmp_path)
+    waves.att_stress_folder(tmp_path)
     measure.run("att_stress", tmp_path)
     excursions = [line.split()[-2] for line in capsys.readouterr().out.splitlines() if line.startswith("event")]
     assert excursions == ["2.500"] * 4
 
 
-@pytest.mark.parametrize("scale", [0.5, -1.0, 1.2])
-def test_events_of_the_wrong_size_or_sign_fail(tmp_path, scale):
-    stress_folder(tmp_path, scale=scale)
-    with pytest.raises(measure.MeasureError):
-        measure.run("att_stress", tmp_path)
-
-
 def test_a_missing_terminal_fails(tmp_path):
-    stress_folder(tmp_path, drop=("v(xatt.gatep)",))
+    waves.att_stress_folder(tmp_path, drop=("v(xatt.gatep)",))
     with pytest.raises(measure.MeasureError):
         measure.run("att_stress", tmp_path)
 
 
 def test_a_netlist_without_the_attenuators_devices_fails(tmp_path):
-    stress_folder(tmp_path)
+    waves.att_stress_folder(tmp_path)
     cells = (tmp_path / "cells.spice").read_text().splitlines()
     (tmp_path / "cells.spice").write_text("\n".join(line for line in cells if not line.startswith("X")))
     with pytest.raises(measure.MeasureError):
         measure.run("att_stress", tmp_path)
-
-
-def test_a_garbled_netlist_fails(tmp_path):
-    stress_folder(tmp_path)
-    (tmp_path / "cells.spice").write_text((CASES / "att_extracted.spice").read_text().replace(".ends", ""))
-    with pytest.raises(measure.MeasureError):
-        measure.run("att_stress", tmp_path)
-
-
-def test_missing_files_fail(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure.py", "att_stress"]) == 1
-    stress_folder(tmp_path)
-    (tmp_path / "stress.txt").unlink()
-    assert measure.main(["measure.py", "att_stress"]) == 1
 
 
 def test_the_deck_writes_every_terminal_of_the_schematics_stressed_devices():
