@@ -373,6 +373,6 @@ These items stand in signoff/pending.
        cut an event's cost changed a code and are refused.
    * - trip method
      - In two slow samples of the fine undershoot trips the trip benches' search and the full rising
-       3 percent train with a clear before each event differ by one step on three of eight bits, the
-       search reading higher, because the offset servo carries each event into the next few
-       microseconds and moves a trip by up to about 1 percent.
+       3 percent train with a clear before each event differ by one step on two of eight bits, one
+       each way, because the offset servo carries each event into the next few microseconds and moves a
+       trip by up to about 1 percent.

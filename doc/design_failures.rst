@@ -454,6 +454,10 @@ Search against the full train
    offset servo stops carrying an event into the next (Servo input lag), so the disagreement stays listed
    in signoff/pending.
 
+   After the latch became ratioed, `make record-methods` on commit ccf9a41 read the search and the full train
+   alike on six of the eight bits. In sample 1 the search set bit 1 at 0.2836 V, one step below the train's
+   0.2920 V, and in sample 2 bit 4 at 1.0117 V, one step above the train's 0.9823 V.
+
 Event memory of the bits
    Runs by hand on a copy of the run folder of `signoff sim` of trip_fine_under at slow, sample 1 (schematic
    of bias, ctrl and ubit, extracted att and obit), with a fixed table of undershoot events in 250 ns slots

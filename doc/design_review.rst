@@ -285,7 +285,7 @@ netlists, the extracted obit and the model bench.
        bench clears before each step.
      - trip rows; tests of the search on an ideal converter in ngspice; the record of two slow samples
        run three ways in doc/design_failures.rst, where the search and the full train differ by one step
-       on three of eight bits, through the offset servo's memory of earlier events (open in
+       on two of eight bits, through the offset servo's memory of earlier events (open in
        signoff/pending)
    * - CI took about 520 CPU-minutes, more than a 2-core machine can run in 120 minutes.
      - serious
@@ -307,7 +307,7 @@ Event memory of the bits).
      - Fix
      - Covered by
    * - A bit's trip depends on the events of the last few microseconds by up to about 1 percent, so a
-       search and a rising train of every grid event read one grid step apart on three of eight bits in
+       search and a rising train of every grid event read one grid step apart on two of eight bits in
        two slow samples.
      - minor
      - none yet. The offset servo's trim node falls with each event and recovers over several
